@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""Sideband figures of the modulator from one coherent baseband period of a transient."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+BASEBAND_HZ = 18.75e6
+POINTS = 8192
+LOAD_OHM = 100.0
+
+# Lines of the frequency plan, in baseband bins
+WANTED = 129
+CARRIER = 128
+IMAGE = 127
+COUNTER_IM3 = 125
+IF_CUBIC = 131
+IF_LINE = 65
+LO_LINE = 64
+BAND_BINS = range(math.ceil(2.3e9 / BASEBAND_HZ), math.floor(2.5e9 / BASEBAND_HZ) + 1)
+
+
+class DataError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise DataError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 2:
+        raise DataError(f"{path} holds no samples")
+    names = lines[0]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise DataError(f"{path} does not start with a header of distinct names beginning with time")
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise DataError(f"{path} holds a sample that is not a number") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise DataError(f"{path} has rows of another length than its header")
+    if not np.all(np.isfinite(rows)):
+        raise DataError(f"{path} holds a sample that is not finite")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise DataError(f"{path} has a time column that does not increase")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def one_period(table, name, period=1 / BASEBAND_HZ, points=POINTS):
+    """The named column over the last whole period, on a uniform grid of the given number of points."""
+    if name not in table:
+        raise DataError(f"the data has no column {name}")
+    time = table["time"]
+    start = time[-1] - period
+    if start < time[0] - 1e-15:
+        raise DataError(f"the data covers {time[-1] - time[0]:.4g} s, less than one period of {period:.4g} s")
+    grid = start + np.arange(points) * (period / points)
+    return np.interp(grid, time, table[name])
+
+
+def lines_of(samples):
+    """Complex peak amplitude of each bin of one coherent period."""
+    spectrum = np.fft.rfft(samples) / len(samples)
+    spectrum[1:] *= 2
+    return spectrum
+
+
+def dbm(volts_peak, ohms=LOAD_OHM):
+    power = volts_peak ** 2 / (2 * ohms)
+    return 10 * math.log10(power / 1e-3) if power > 0 else -math.inf
+
+
+def db(ratio):
+    return 20 * math.log10(ratio) if ratio > 0 else -math.inf
+
+
+def tx_figures(table):
+    output = lines_of(one_period(table, "out_p") - one_period(table, "out_n"))
+    magnitude = np.abs(output)
+    wanted = magnitude[WANTED]
+    if not wanted > 0:
+        raise DataError("the wanted line is exactly zero")
+    strongest = max(magnitude[bin] for bin in BAND_BINS if bin != WANTED)
+    figures = {
+        "sideband_dbm": dbm(wanted),
+        "irr_db": db(wanted / magnitude[IMAGE]),
+        "carrier_dbc": db(magnitude[CARRIER] / wanted),
+        "cim3_dbc": db(magnitude[COUNTER_IM3] / wanted),
+        "if_cubic_dbc": db(magnitude[IF_CUBIC] / wanted),
+        "lo_dbm": dbm(magnitude[LO_LINE]),
+        "purity_db": db(wanted / strongest),
+    }
+    if "idd" in table:
+        figures["idd_ma"] = float(np.mean(one_period(table, "idd"))) * 1e3
+    if "mix2_dc" in table:
+        load_current = wanted / LOAD_OHM
+        figures["load_ratio"] = load_current / float(np.mean(one_period(table, "mix2_dc")))
+    if "gate_if" in table:
+        figures["if_gate_mv"] = float(np.abs(lines_of(one_period(table, "gate_if"))[IF_LINE])) * 1e3
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", nargs="?", help="wrdata file (default: tx.dat in $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tx.dat")
+    try:
+        figures = tx_figures(read_table(path))
+    except DataError as error:
+        print(f"spectrum: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"spectrum: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
