@@ -1,10 +1,7 @@
-Start-up of the bias block from a supply ramp
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../design/bias.spice
+Start-up of the bias block from a supply ramp, with the whole modulator as its load
+.include ../design/modulator.spice
 
-.param vdd=1.2 ramp_us=100
+.param vdd=1.2 ramp_us=100 vbb=0.8
 .param iref_design=50u
 * XR1 of the bias block at tt, 27 C (rppd w=1u l=18.4u). The core current is read off its voltage.
 .param rcore=4800
@@ -14,18 +11,28 @@ Start-up of the bias block from a supply ramp
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 
-* BIAS BLOCK AND RECEIVERS
-xbias vdd 0 ib_lo ib_bb ib_m1 vcm1 vg2u vg2l bias
-xlo ib_lo ib_lo 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xbb ib_bb ib_bb 0 0 sg13_lv_nmos w=2u l=1u ng=1
-xm1 ib_m1 ib_m1 0 0 sg13_lv_nmos w=2u l=1u ng=1
+* LO PINS AT REST, BASEBAND AT ITS COMMON MODE FROM THE START
+rloip lo_ip 0 50
+rloin lo_in 0 50
+rloqp lo_qp 0 50
+rloqn lo_qn 0 50
+vbb bb_s 0 {vbb}
+rbbip bb_s bb_ip 50
+rbbin bb_s bb_in 50
+rbbqp bb_s bb_qp 50
+rbbqn bb_s bb_qn 50
+
+xdut vdd 0 lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn out_p out_n modulator
+rloadp out_p 0 50
+rloadn out_n 0 50
 
 .option method=gear reltol=1e-4
 .tran 10n {ramp_us*1u+20u} 0 10n uic
 
 .control
+set num_threads=1
 run
-let iref = v(xbias.nsrc)/rcore
+let iref = v(xdut.xbias.nsrc)/rcore
 let design = iref_design + 0*time
 set wr_singlescale
 set wr_vecnames

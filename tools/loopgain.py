@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Phase margin of each common-mode loop, by Tian's double injection at the operating point of the whole modulator."""
 
 import argparse
 import math
@@ -175,7 +174,7 @@ def operating_margins(log_text, sinks):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Phase margin of each common-mode loop by double injection.")
     parser.parse_args(argv)
     try:
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Second-stage output against the square-law prediction from the devices' own gm and current."""
 
 import argparse
 import math
@@ -58,7 +57,7 @@ def figures(table, log):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Second-stage output against the square-law prediction.")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
     try:
@@ -68,9 +67,7 @@ def main(argv=None):
     except (OSError, spectrum.DataError) as error:
         print(f"mix2_block: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return spectrum.print_figures(result, "mix2_block")
 
 
 if __name__ == "__main__":

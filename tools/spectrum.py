@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Sideband figures of the modulator from one coherent baseband period of a transient."""
 
 import argparse
 import math
@@ -106,8 +105,19 @@ def tx_figures(table):
     return figures
 
 
+def print_figures(figures, program):
+    """Print every figure as 'name = value', or none of them if one is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{program}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Sideband figures of the modulator from one coherent baseband period.")
     parser.add_argument("data", nargs="?", help="wrdata file (default: tx.dat in $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tx.dat")
@@ -116,13 +126,7 @@ def main(argv=None):
     except DataError as error:
         print(f"spectrum: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"spectrum: {name} is not finite", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return print_figures(figures, "spectrum")
 
 
 if __name__ == "__main__":
