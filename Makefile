@@ -8,7 +8,7 @@ all: test
 
 # Single runs at the typical corner, figures printed
 sim:
-	$(SIGNOFF) sim $(CONFIG) tx --corner tt
+	$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 0
 
 startup:
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt

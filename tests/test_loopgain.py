@@ -106,3 +106,10 @@ def test_margins_from_the_log():
     assert loopgain.operating_margins(log.replace("xm1", "xm9").replace("xm2", "xm1").replace("xm9", "xm2"), sinks) == pytest.approx((0.25, 0.08))
     with pytest.raises(loopgain.LoopError):
         loopgain.operating_margins(log.split("\n", 2)[2], sinks)
+
+
+def test_headroom_devices_are_tails_and_inputs():
+    netlist = NETLIST.replace("XM3 cmfb_i x", "XM4 d1 bb_ip s1 vss sg13_lv_nmos w=4u l=1u\nXM5 d2 bb_in s2 vss sg13_lv_nmos w=4u l=1u\nXM3 cmfb_i x")
+    assert [name for name, _ in loopgain.headroom_devices(netlist)] == ["xm1", "xm2", "xm4", "xm5"]
+    with pytest.raises(loopgain.LoopError):
+        loopgain.headroom_devices(NETLIST)

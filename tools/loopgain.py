@@ -75,17 +75,18 @@ def bench_circuit(path=BENCH):
     return "\n".join(line for line in lines if not re.match(r"\s*\.(include|inc|end)\b", line, re.I))
 
 
-def tail_sinks(text):
-    """Instance names in bbgm whose gates sit on a common-mode control net."""
+def headroom_devices(text):
+    """bbgm's tail sinks (gates on a common-mode control net) and input devices (gates on a baseband pin)."""
     lines = logical_lines(text)
     start, end = subcircuit_span(lines, "bbgm")
+    wanted = {net for cell, net in LOOPS if cell == "bbgm"} | {"bb_ip", "bb_in", "bb_qp", "bb_qn"}
     found = []
     for line in lines[start + 1:end]:
         words = line.split()
-        if len(words) >= 6 and words[0][0] in "Xx" and MOS.match(words[5]) and words[2] in {net for cell, net in LOOPS if cell == "bbgm"}:
+        if len(words) >= 6 and words[0][0] in "Xx" and MOS.match(words[5]) and words[2] in wanted:
             found.append((words[0].lower(), words[5].lower()))
-    if not found:
-        raise LoopError("bbgm has no device on its common-mode control nets")
+    if len(found) < 4:
+        raise LoopError("bbgm has too few devices on its common-mode control nets and baseband pins")
     return found
 
 
@@ -93,7 +94,7 @@ def deck(netlist, header):
     text = netlist
     for cell, net in LOOPS:
         text = break_loop(text, cell, net)
-    sinks = tail_sinks(netlist)
+    sinks = headroom_devices(netlist)
     control = ["set num_threads=1", "set wr_singlescale", "op"]
     for name, model in sinks:
         device = f"@n.xdut.xbbgm.{name}.n{model}"
@@ -160,7 +161,7 @@ def phase_margin(frequency, gain):
 
 
 def operating_margins(log_text, sinks):
-    """Smallest Vds and smallest Vds - Vdsat of bbgm's tail sinks, in volts."""
+    """Smallest Vds and smallest Vds - Vdsat of the named bbgm devices, in volts."""
     values = {}
     for name, _ in sinks:
         found = {}
@@ -191,7 +192,7 @@ def main(argv=None):
                    if re.match(r"\s*(Error|ERROR|Fatal)", line) or "Timestep too small" in line]
         if done.returncode or trouble:
             raise LoopError(f"ngspice failed: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
-        smallest, margin = operating_margins(done.stdout, tail_sinks(netlist))
+        smallest, margin = operating_margins(done.stdout, headroom_devices(netlist))
         results = []
         for number, (cell, net) in enumerate(LOOPS):
             frequency, (driver, gate) = read_complex(folder / f"loop{number}_voltage.dat", 2)

@@ -20,7 +20,7 @@ Both mixing stages are square-law multipliers that are linear in the LO, so neit
 
 ## Results
 
-All figures are from the schematic with the kit's corner models, estimated wire loads and junction areas, from `signoff sim signoff/modulator.toml tx --samples 0` (tx), `... cmfb` and `... startup` on this revision. No block is drawn yet.
+All figures are from the schematic with the kit's corner models, estimated wire loads and junction areas, from the whole `signoff run signoff/modulator.toml` of this revision (benches tx, cmfb and startup). No block is drawn yet.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ All figures are from the schematic with the kit's corner models, estimated wire 
 | Supply current (mA) | <= 30 at tt | 28.3 | 25.2 | 15.9 | 28.6 |
 | Common-mode loop phase margin, worst of four (deg) | >= 60 | 66.5 | 69.7 | 65.4 | 63.3 |
 
-The mismatch rows (30 fixed-seed samples at tt) and the start-up row are printed by `signoff run`. The sideband misses its limit at every corner and stands in `signoff/pending` with the IF level that limits it. Design figures that no row holds, at tt: the load current at the wanted line is 0.034 of mix2's DC current, and the IF at one mix2 upper gate is 31 mV (tx). The second stage alone gives 0.0 dB against the square-law prediction from its own gm and current (mix2_block).
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 28.5 dBc (limit 25) and the worst carrier is -28.9 dBc (limit -25). The bias settles within 0.41 us of the supply's end at worst (ss_cold, 10 ns ramp; limit 5 us). The sideband misses its limit at every corner and stands in `signoff/pending` with the IF level that limits it. Design figures that no row holds, at tt: the load current at the wanted line is 0.034 of mix2's DC current, and the IF at one mix2 upper gate is 31 mV (tx). The second stage alone gives 0.0 dB against the square-law prediction from its own gm and current (mix2_block).
 
 ## Sign-off
 
@@ -54,7 +54,7 @@ The project needs:
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
 - Python 3 with the packages in `requirements.txt`.
 
-A tx run takes 41 s on one thread. The whole CI run takes TIME_CI on 8 cores.
+A tx run takes 41 s on one thread (`make sim`). The whole CI run, from a clean clone with an empty HOME, took 5.5 minutes on 8 cores (39 CPU minutes).
 
 ## Layout of the repository
 
