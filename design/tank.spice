@@ -1,8 +1,8 @@
 .subckt tank vdd rf_p rf_n out_p out_n
 
 * COILS
-Xcoil_p vdd rf_p coil
-Xcoil_n vdd rf_n coil
+Xcoil_p vdd rf_p coil $ 7 nH, Q 8, resonates with the drains and the tap near 2.42 GHz
+Xcoil_n vdd rf_n coil $ matched to Xcoil_p
 
 * TAP
 XCS1 rf_p out_p cap_cmim w=18.26u l=18.26u $ 0.5 pF turns 50 ohm into about 600 ohm, near the source resistance of coil and drains
