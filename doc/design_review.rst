@@ -31,7 +31,7 @@ kept here because they change the plan's budget.
    * - 3
      - Velocity saturation was left out of the budget, about -10 dB over two stages at 0.2 V overdrive.
      - blocks sideband
-     - Sizes use Veff = 2 Id / gm from the kit. The mix2 bench reads 0.0 dB between the measured output and the
+     - Sizes use Veff = 2 Id / gm from the kit. The mix2 bench reads +0.2 dB between the measured output and the
        square-law prediction from the devices' own gm and current at tt.
      - mix2_block prints ``square_law_db``; row ``sideband`` at ss_hot
    * - 4

@@ -33,7 +33,7 @@ All figures are from the schematic with the kit's corner models, estimated wire 
 | Supply current (mA) | <= 30 at tt | 28.3 | 25.2 | 15.9 | 28.6 |
 | Common-mode loop phase margin, worst of four (deg) | >= 60 | 66.5 | 69.7 | 65.4 | 63.3 |
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 28.5 dBc (limit 25) and the worst carrier is -28.9 dBc (limit -25). The bias settles within 0.41 us of the supply's end at worst (ss_cold, 10 ns ramp; limit 5 us). The sideband misses its limit at every corner and stands in `signoff/pending` with the IF level that limits it. Design figures that no row holds, at tt: the load current at the wanted line is 0.034 of mix2's DC current, and the IF at one mix2 upper gate is 31 mV (tx). The second stage alone gives 0.0 dB against the square-law prediction from its own gm and current (mix2_block).
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 28.5 dBc (limit 25) and the worst carrier is -28.9 dBc (limit -25). The bias settles within 0.41 us of the supply's end at worst (ss_cold, 10 ns ramp; limit 5 us). The sideband misses its limit at every corner and stands in `signoff/pending` with the IF level that limits it. Design figures that no row holds, at tt: the load current at the wanted line is 0.034 of mix2's DC current, and the IF at one mix2 upper gate is 31 mV (tx). The second stage alone gives +0.2 dB against the square-law prediction from its own gm and current (mix2_block).
 
 ## Sign-off
 

@@ -8,7 +8,7 @@ Each note is a failure met while building the first cut, with its cause and what
 - **Drain-gate feedback adds to that load.** Cgd feeds the drain swing back to the AC-coupled upper gates, and the upper gm turns it into a conductance of about gm Cgd / Cgate. Grounding the gates at 2.4 GHz raised the drain resistance from 282 to 355 ohm, and cross-coupled 22 fF neutralising MIMs gave 369 ohm (mix2_block deck, tt, edited in scratch). Neutralisation is not in the design yet, because its match to the bias-dependent Cgd needs a corner check.
 - **Image from the LO port.** With ideal quadrature drive the image still fell from 45.7 to 34 dBc as the tail-gate LO rose from 63 to 127 mV per side (scratch mix2 sweep, tt). The upper pair's common source swings with its Vgs, about 0.15 V at the LO, and the short tail device's output conductance turns that swing into a cubic term of the LO. We kept the tail-gate LO near 1.0 C' and the upper devices near 0.2 V Veff, where this swing is smallest.
 - **The tank is broad.** With the drains loaded as above, its loaded Q is near 1, and the coil value and tap moved the sideband by only 1 dB (7 nH with a 0.5 pF tap, against 6 to 10 nH). The coil model is 7 nH with Q 8 at 2.42 GHz.
-- **The square-law prediction holds.** The mix2 bench gives 0.0 dB between the measured sideband and the square-root-domain prediction from the devices' own gm and current (mix2_block, tt). The velocity-saturation loss that the plan carried is therefore already inside gm, and designing with Veff = 2 Id / gm costs nothing extra.
+- **The square-law prediction holds.** The mix2 bench gives +0.2 dB between the measured sideband and the square-root-domain prediction from the devices' own gm and current (mix2_block, tt). The velocity-saturation loss that the plan carried is therefore already inside gm, and designing with Veff = 2 Id / gm costs nothing extra.
 
 ## First stage
 
