@@ -1,6 +1,6 @@
 # Design notes
 
-Each note is a failure met while building the first cut, with its cause and what we did about it. Figures name the bench and corner that made them. All are schematic simulations.
+Each note is a failure met while building the first cut, with its cause and what we did about it. Figures name the bench and corner that made them, and all are schematic simulations. Figures marked scratch come from block benches that were run outside the repository while designing, and the committed benches do not reproduce them.
 
 ## Second stage
 
@@ -18,22 +18,22 @@ Each note is a failure met while building the first cut, with its cause and what
 
 ## LO buffer
 
-- **HD3 follows the share of each side's current that swings.** The 0.42 pF load needs about 0.9 mA peak per side at 0.19 V, which gave -42 dBc on a 1.24 mA side. We traded gain for linearity at the largest current that the budget allows: the gain is 1.08 (0.160 V per side, -48.8 dBc at tt).
-- **rsil loads pushed the pair into triode at ss_hot.** rsil is 34% higher there, which left 0.09 V on the pair and -35 dBc. The loads are rppd.
+- **HD3 follows the share of each side's current that swings.** The 0.42 pF load needs about 0.9 mA peak per side at 0.19 V, which gave -42 dBc on a 1.24 mA side (scratch lobuf bench, 0.4 pF load, tt). We traded gain for linearity at the largest current that the budget allows: the gain is 1.08 (0.160 V per side, -48.8 dBc, scratch lobuf bench, tt).
+- **rsil loads pushed the pair into triode at ss_hot.** rsil is 34% higher there, which left 0.09 V on the pair and -35 dBc (scratch lobuf bench). The loads are rppd.
 - **The tails left saturation at the bottom of the swing.** The source nodes swing about 0.1 V, so the tails were widened to a 0.15 V Vdsat and their drain voltage is set by the gate-bias replica.
-- **A cosine source that steps at zero corrupts the bench.** The 40 ns input coupling kept an offset that read as a 3% I/Q error and 6 dB more HD3. The LO sources of tx and mix2_block ramp up over 4 ns.
+- **A cosine source that steps at zero corrupts the bench.** The 40 ns input coupling kept an offset that read as a 3% I/Q error and 6 dB more HD3 (scratch lobuf bench). The LO sources of tx and mix2_block ramp up over 4 ns.
 
 ## Baseband transconductor
 
-- **The five-transistor common-mode amplifier went into triode.** The tail gates sit about 0.35 V below vcm1, so its input pair lost saturation and the output common mode was 20 to 36 mV off. It is a mirror OTA now.
+- **The five-transistor common-mode amplifier went into triode.** The tail gates sit about 0.35 V below vcm1, so its input pair lost saturation and the output common mode was 20 to 36 mV off (scratch bbgm bench). It is a mirror OTA now.
 - **The tail sinks left saturation at the input trough** with 60 um tails and a large source-resistor drop. They are 200 um over a 200 ohm resistor.
-- **HD3 follows the output common mode.** A low common mode left the pair drains near triode at the input crest, and HD3 fell to about -50 dBc. An accurate loop and a narrower pair restored -61 dBc at tt.
+- **HD3 follows the output common mode.** A low common mode left the pair drains near triode at the input crest, and HD3 fell to about -50 dBc. An accurate loop and a narrower pair restored -61 dBc at tt (scratch bbgm bench).
 - **The loop had 40 to 51 degrees of margin** with a 16 um mirror. An 8 um mirror and a 0.94 pF MIM give 63 to 77 degrees over the corners (cmfb bench).
-- **Offset.** The output offset sigma is 0.84 mV at tt, against about 0.3 mV that the carrier budget assumed, with the tail sinks the largest part. The carrier rows still pass at 30 samples, so we left it.
+- **Offset.** The output offset sigma is 0.84 mV at tt (scratch bbgm bench, 30 seeds), against about 0.3 mV that the carrier budget assumed, with the tail sinks the largest part. The carrier rows still pass at 30 samples, so we left it.
 
 ## Bias
 
 - **The core started without its start-up device.** The supply ramp coupled into the core and the loop built up from nanoamps, so a disabled start-up could not be seen. A 1 pF MIM from the PMOS gate line to vdd holds the gates at the supply during the ramp. It also improves supply rejection, and at ss_cold the core now stays off without the start-up device.
-- **The start-up device leaked 2.8 uA at ff_cold.** A long, narrow core diode raises vbn, and a long start-up device cut the leak to 4.4 nA.
-- **Headroom resistors of rppd left too little tail drain at ss_cold,** because the constant-gm current falls to 0.57 of tt there. They are rhigh, whose resistance rises when cold.
+- **The start-up device leaked 2.8 uA at ff_cold.** A long, narrow core diode raises vbn, and a long start-up device cut the leak to 4.4 nA (scratch bias bench).
+- **Headroom resistors of rppd left too little tail drain at ss_cold,** because the constant-gm current falls to 0.57 of tt there (scratch bias bench). They are rhigh, whose resistance rises when cold.
 - **The mix2 tail ran 25% over its design current with the LO on.** Under the square law the mean current rises by the LO's square, and the supply reached 29.94 mA (tx, tt). The vg2l replica is now 2.4 um wide, for 28.3 mA in all.
