@@ -54,7 +54,7 @@ The project needs:
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
 - Python 3 with the packages in `requirements.txt`.
 
-A tx run takes 41 s on one thread (`make sim`). The whole CI run, from a clean clone with an empty HOME, took 5.5 and 6.0 minutes in two runs on 8 cores (about 40 CPU minutes).
+A tx run takes 41 s on one thread (`make sim`). The whole CI run, from a clean clone with an empty HOME, took 4.2 to 6.0 minutes in three runs on 8 cores (up to 40 CPU minutes).
 
 ## Layout of the repository
 
