@@ -1,31 +1,31 @@
-.subckt mix2 vss gu1 gu2 gu3 gu4 gu5 gu6 gu7 gu8 gl1 gl2 gl3 gl4 rf_p rf_n
+.subckt mix2 vdd vss gu1 gu2 gu3 gu4 gu5 gu6 gu7 gu8 gl1 gl2 gl3 gl4 rf_p rf_n
 
 * I CELL TAIL PAIR
-XMT1 ti1 gl1 vss vss sg13_lv_nmos w=120u l=0.13u ng=24 $ 3 mA at 0.2 V Veff, short L keeps the LO gate load low
-XMT2 ti2 gl2 vss vss sg13_lv_nmos w=120u l=0.13u ng=24 $ matched to XMT1
+XMT1 tail_i1 gl1 vss vss sg13_lv_nmos w=180u l=0.13u ng=36 $ 1 mA at 0.13 V Veff, 5 um fingers, 0.23 pF of gate for lobuf
+XMT2 tail_i2 gl2 vss vss sg13_lv_nmos w=180u l=0.13u ng=36 $ matched to XMT1
 
 * I CELL UPPER QUAD
-XMU1 rf_p gu1 ti1 vss sg13_lv_nmos w=48u l=0.3u ng=8 $ half the tail current at 0.2 V Veff, L of 0.3 um halves the output conductance
-XMU2 rf_n gu2 ti1 vss sg13_lv_nmos w=48u l=0.3u ng=8 $ matched to XMU1
-XMU3 rf_p gu3 ti2 vss sg13_lv_nmos w=48u l=0.3u ng=8 $ matched to XMU1
-XMU4 rf_n gu4 ti2 vss sg13_lv_nmos w=48u l=0.3u ng=8 $ matched to XMU1
+XMU1 casc_ip gu1 tail_i1 vss sg13_lv_nmos w=45u l=0.13u ng=12 $ widest upper whose two couplings stay under 130 fF on an IF node, 12 fingers for two rows of whole units
+XMU2 casc_in gu2 tail_i1 vss sg13_lv_nmos w=45u l=0.13u ng=12 $ matched to XMU1
+XMU3 casc_ip gu3 tail_i2 vss sg13_lv_nmos w=45u l=0.13u ng=12 $ matched to XMU1
+XMU4 casc_in gu4 tail_i2 vss sg13_lv_nmos w=45u l=0.13u ng=12 $ matched to XMU1
 
 * Q CELL TAIL PAIR
-XMT3 tq1 gl3 vss vss sg13_lv_nmos w=120u l=0.13u ng=24 $ matched to XMT1
-XMT4 tq2 gl4 vss vss sg13_lv_nmos w=120u l=0.13u ng=24 $ matched to XMT1
+XMT3 tail_q1 gl3 vss vss sg13_lv_nmos w=180u l=0.13u ng=36 $ matched to XMT1
+XMT4 tail_q2 gl4 vss vss sg13_lv_nmos w=180u l=0.13u ng=36 $ matched to XMT1
 
 * Q CELL UPPER QUAD
 * Drains cross over, so the Q product is subtracted
-XMU5 rf_n gu5 tq1 vss sg13_lv_nmos w=48u l=0.3u ng=8 $ matched to XMU1
-XMU6 rf_p gu6 tq1 vss sg13_lv_nmos w=48u l=0.3u ng=8 $ matched to XMU1
-XMU7 rf_n gu7 tq2 vss sg13_lv_nmos w=48u l=0.3u ng=8 $ matched to XMU1
-XMU8 rf_p gu8 tq2 vss sg13_lv_nmos w=48u l=0.3u ng=8 $ matched to XMU1
+XMU5 casc_qn gu5 tail_q1 vss sg13_lv_nmos w=45u l=0.13u ng=12 $ matched to XMU1
+XMU6 casc_qp gu6 tail_q1 vss sg13_lv_nmos w=45u l=0.13u ng=12 $ matched to XMU1
+XMU7 casc_qn gu7 tail_q2 vss sg13_lv_nmos w=45u l=0.13u ng=12 $ matched to XMU1
+XMU8 casc_qp gu8 tail_q2 vss sg13_lv_nmos w=45u l=0.13u ng=12 $ matched to XMU1
 
-* WIRE LOADS
-XCW1 ti1 vss cparasitic c=10f
-XCW2 ti2 vss cparasitic c=10f
-XCW3 tq1 vss cparasitic c=10f
-XCW4 tq2 vss cparasitic c=10f
-XCW5 rf_p vss cparasitic c=20f
-XCW6 rf_n vss cparasitic c=20f
+* CASCODES
+* Gates on vdd, because a replica for them would need its own drop below the supply. L of 0.5 um and
+* 10 um fingers give the lowest threshold and drain capacitance, so the sources sit near 0.55 V at ss_cold.
+XMC1 rf_p vdd casc_ip vss sg13_lv_nmos w=120u l=0.5u ng=12 $ 1 mA at 0.19 V Veff
+XMC2 rf_n vdd casc_in vss sg13_lv_nmos w=120u l=0.5u ng=12 $ matched to XMC1
+XMC3 rf_p vdd casc_qp vss sg13_lv_nmos w=120u l=0.5u ng=12 $ matched to XMC1
+XMC4 rf_n vdd casc_qn vss sg13_lv_nmos w=120u l=0.5u ng=12 $ matched to XMC1
 .ends mix2

@@ -1,12 +1,14 @@
 .subckt tank vdd rf_p rf_n out_p out_n
 
 * COILS
-Xcoil_p vdd rf_p coil $ 7 nH, Q 8, resonates with the drains and the tap near 2.42 GHz
+Xcoil_p vdd rf_p coil $ 8 nH, Rp near 0.97 kohm a side
 Xcoil_n vdd rf_n coil $ matched to Xcoil_p
 
 * TAP
-XCS1 rf_p out_p cap_cmim w=18.26u l=18.26u $ 0.5 pF turns 50 ohm into about 600 ohm, near the source resistance of coil and drains
-XCS2 rf_n out_n cap_cmim w=18.26u l=18.26u $ matched to XCS1
+* The tap and the cascode drains hold all the capacitance that resonates the coils, so there is no
+* separate tuning capacitor. A larger tap would load the coils harder but pull the resonance below the line.
+XCS1 rf_p out_p cap_cmim w=15u l=15u $ 0.34 pF shows 50 ohm as 0.6 Rp and tunes the coils to 2.42 GHz
+XCS2 rf_n out_n cap_cmim w=15u l=15u $ matched to XCS1
 
 * WIRE LOADS
 * The cell has no ground pin, so its wire loads return to vdd
