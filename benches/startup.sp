@@ -3,10 +3,7 @@ Start-up of the bias block from a supply ramp, with the whole modulator as its l
 
 .param vdd=1.2 ramp_us=100 vbb=0.8
 .param iref_design=50u
-* XR1 of the bias block at tt, 27 C (rppd w=1u l=18.4u). The core current is read off its voltage.
-.param rcore=4800
 .csparam iref_design={iref_design}
-.csparam rcore={rcore}
 
 * SUPPLY RAMP
 vsupply vdd 0 pwl(0 0 {ramp_us*1u} {vdd})
@@ -31,8 +28,10 @@ rloadn out_n 0 50
 
 .control
 set num_threads=1
+* The core current is read from XM2 itself, so the figure does not follow the corner of XR1
+save v(vdd) @n.xdut.xbias.xm2.nsg13_lv_nmos[ids]
 run
-let iref = v(xdut.xbias.nsrc)/rcore
+let iref = @n.xdut.xbias.xm2.nsg13_lv_nmos[ids]
 let design = iref_design + 0*time
 set wr_singlescale
 set wr_vecnames

@@ -38,20 +38,66 @@ xdut vdd 0 lo_ip lo_in lo_qp lo_qn bb_ip bb_in bb_qp bb_qn out_p out_n modulator
 rloadp out_p 0 50
 rloadn out_n 0 50
 
+* THRESHOLD PROBES
+.include threshold_probes.inc
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * Two baseband periods settle the coupling networks, the third is sampled
-tran 6.5104e-12 160e-9 0 6.5104e-12
-linearize v(vdd) v(out_p) v(out_n) v(xdut.gu1) v(xdut.rf_p) v(xdut.rf_n) i(vdd)
+tran 6.5104e-12 160e-9 100e-9 6.5104e-12
 let rcoil = @r.xdut.xtank.xcoil_p.r1[resistance]
 let out_p = v(out_p)
 let out_n = v(out_n)
 let gate_if = v(xdut.gu1)
+let node_if = v(xdut.ifi_p)
 let idd = -i(vdd)
 let mix2_dc = (2*v(vdd) - v(xdut.rf_p) - v(xdut.rf_n))/rcoil
-wrdata tx.dat out_p out_n gate_if idd mix2_dc
+let vdd = v(vdd)
+let gu1 = v(xdut.gu1)
+let gu2 = v(xdut.gu2)
+let gu3 = v(xdut.gu3)
+let gu4 = v(xdut.gu4)
+let gu5 = v(xdut.gu5)
+let gu6 = v(xdut.gu6)
+let gu7 = v(xdut.gu7)
+let gu8 = v(xdut.gu8)
+let gl1 = v(xdut.gl1)
+let gl2 = v(xdut.gl2)
+let gl3 = v(xdut.gl3)
+let gl4 = v(xdut.gl4)
+let tail_i1 = v(xdut.xmix2.tail_i1)
+let tail_i2 = v(xdut.xmix2.tail_i2)
+let tail_q1 = v(xdut.xmix2.tail_q1)
+let tail_q2 = v(xdut.xmix2.tail_q2)
+let casc_ip = v(xdut.xmix2.casc_ip)
+let casc_in = v(xdut.xmix2.casc_in)
+let casc_qp = v(xdut.xmix2.casc_qp)
+let casc_qn = v(xdut.xmix2.casc_qn)
+let rf_p = v(xdut.rf_p)
+let rf_n = v(xdut.rf_n)
+let pa0 = v(pa0)
+let pa1 = v(pa1)
+let pa2 = v(pa2)
+let pa3 = v(pa3)
+let pa4 = v(pa4)
+let sa0 = v(sa0)
+let sa1 = v(sa1)
+let sa2 = v(sa2)
+let sa3 = v(sa3)
+let sa4 = v(sa4)
+let pc0 = v(pc0)
+let pc1 = v(pc1)
+let pc2 = v(pc2)
+let pc3 = v(pc3)
+let pc4 = v(pc4)
+let sc0 = v(sc0)
+let sc1 = v(sc1)
+let sc2 = v(sc2)
+let sc3 = v(sc3)
+let sc4 = v(sc4)
+wrdata tx.dat out_p out_n gate_if node_if idd mix2_dc vdd gu1 gu2 gu3 gu4 gu5 gu6 gu7 gu8 gl1 gl2 gl3 gl4 tail_i1 tail_i2 tail_q1 tail_q2 casc_ip casc_in casc_qp casc_qn rf_p rf_n pa0 pa1 pa2 pa3 pa4 sa0 sa1 sa2 sa3 sa4 pc0 pc1 pc2 pc3 pc4 sc0 sc1 sc2 sc3 sc4
 .endc
 .end

@@ -113,3 +113,23 @@ def test_headroom_devices_are_tails_and_inputs():
     assert [name for name, _ in loopgain.headroom_devices(netlist)] == ["xm1", "xm2", "xm4", "xm5"]
     with pytest.raises(loopgain.LoopError):
         loopgain.headroom_devices(NETLIST)
+
+
+def test_bench_offset_sets_dbb(tmp_path):
+    bench = tmp_path / "cmfb.sp"
+    bench.write_text("title\n.include x.spice\n.param vdd=1.2 vbb=0.8 dbb=0\nvbbp bb_sp 0 {vbb+dbb}\n.end\n")
+    assert ".param vdd=1.2 vbb=0.8 dbb=-0.1" in loopgain.bench_circuit(bench, -0.1)
+    assert ".param vdd=1.2 vbb=0.8 dbb=0.1" in loopgain.bench_circuit(bench, 0.1)
+    assert ".include" not in loopgain.bench_circuit(bench, 0.1)
+
+
+def test_bench_without_dbb_fails(tmp_path):
+    bench = tmp_path / "cmfb.sp"
+    bench.write_text("title\n.param vdd=1.2 vbb=0.8\n.end\n")
+    with pytest.raises(loopgain.LoopError):
+        loopgain.bench_circuit(bench, 0.1)
+
+
+def test_committed_bench_has_its_offset():
+    assert "dbb=0.1" in loopgain.bench_circuit(offset=0.1)
+    assert [name for name, _ in loopgain.CONDITIONS] == ["rest", "crest", "trough"]

@@ -88,10 +88,13 @@ def test_purity_takes_the_strongest_spur_in_either_order(spurs):
 def test_supply_current_and_design_figures():
     def extra(time):
         gate = 0.03 * np.cos(2 * np.pi * spectrum.IF_LINE * spectrum.BASEBAND_HZ * time) + 1.05
-        return {"idd": np.full_like(time, 0.0215), "mix2_dc": np.full_like(time, 0.0112), "gate_if": gate}
+        node = 0.07 * np.sin(2 * np.pi * spectrum.IF_LINE * spectrum.BASEBAND_HZ * time) + 0.6
+        return {"idd": np.full_like(time, 0.0215), "mix2_dc": np.full_like(time, 0.0112), "gate_if": gate,
+                "node_if": node}
     figures = spectrum.tx_figures(table(single_sideband, extra=extra))
     assert figures["idd_ma"] == pytest.approx(21.5, abs=0.01)
     assert figures["if_gate_mv"] == pytest.approx(30.0, abs=0.05)
+    assert figures["if_node_mv"] == pytest.approx(70.0, abs=0.05)
     assert figures["load_ratio"] == pytest.approx(WANTED_VOLTS / spectrum.LOAD_OHM / 0.0112, rel=0.01)
 
 

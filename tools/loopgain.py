@@ -15,8 +15,11 @@ BENCH = ROOT / "benches" / "cmfb.sp"
 TOP = ROOT / "design" / "modulator.spice"
 
 # Each loop is broken where its amplifier's output net reaches the gates of the devices it controls
-LOOPS = [("bbgm", "cmfb_i"), ("bbgm", "cmfb_q"), ("mix1", "cmfb_i"), ("mix1", "cmfb_q")]
-INSTANCE = {"bbgm": "xdut.xbbgm", "mix1": "xdut.xmix1"}
+LOOPS = [("bbgm", "cmfb_i"), ("bbgm", "cmfb_q"), ("mix1", "cmfb_i"), ("mix1", "cmfb_q"), ("lobuf", "cmfb")]
+
+# Baseband pins at their common mode, and all held at the tone's crest and trough
+CONDITIONS = [("rest", 0.0), ("crest", 0.1), ("trough", -0.1)]
+INSTANCE = {"bbgm": "xdut.xbbgm", "mix1": "xdut.xmix1", "lobuf": "xdut.xlobuf"}
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos$", re.I)
 
 
@@ -68,9 +71,13 @@ def top_cell(path=TOP):
     return "\n".join(lines[start:end + 1])
 
 
-def bench_circuit(path=BENCH):
-    """The bench's sources, loads and instance, without its title, includes, control section or .end."""
+def bench_circuit(path=BENCH, offset=0.0):
+    """The bench's sources, loads and instance with the baseband offset dbb set, without its title, includes,
+    control section or .end."""
     text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", path.read_text())
+    text, count = re.subn(r"(?im)^(\.param\b.*\bdbb=)\S+", rf"\g<1>{offset:g}", text)
+    if count != 1:
+        raise LoopError(f"{path.name} does not set dbb on exactly one .param line")
     lines = text.split("\n")[1:]
     return "\n".join(line for line in lines if not re.match(r"\s*\.(include|inc|end)\b", line, re.I))
 
@@ -90,7 +97,7 @@ def headroom_devices(text):
     return found
 
 
-def deck(netlist, header):
+def deck(netlist, header, condition="rest", offset=0.0):
     text = netlist
     for cell, net in LOOPS:
         text = break_loop(text, cell, net)
@@ -105,15 +112,15 @@ def deck(netlist, header):
         control += [
             f"alter @v.{source}[acmag]=1",
             "ac dec 40 1e3 1e11",
-            f"wrdata loop{number}_voltage.dat v({where}.{net}) v({where}.{net}_tian)",
+            f"wrdata loop{number}_{condition}_voltage.dat v({where}.{net}) v({where}.{net}_tian)",
             f"alter @v.{source}[acmag]=0",
             f"alter @i.{probe}[acmag]=1",
             "ac dec 40 1e3 1e11",
-            f"wrdata loop{number}_current.dat i(v.{source})",
+            f"wrdata loop{number}_{condition}_current.dat i(v.{source})",
             f"alter @i.{probe}[acmag]=0",
         ]
-    return "\n".join([f"* common-mode loops at {os.environ.get('SIGNOFF_CORNER', 'hand run')}",
-                      f'.include "{header}"', text, top_cell(), bench_circuit(),
+    return "\n".join([f"* common-mode loops at {os.environ.get('SIGNOFF_CORNER', 'hand run')}, baseband {condition}",
+                      f'.include "{header}"', text, top_cell(), bench_circuit(offset=offset),
                       ".control", *control, ".endc", ".end", ""])
 
 
@@ -185,30 +192,38 @@ def main(argv=None):
         print(f"loopgain: {error.args[0]} is not set; this runs under signoff", file=sys.stderr)
         return 2
     try:
-        (folder / "cmfb.sp").write_text(deck(netlist, header))
-        done = subprocess.run(["ngspice", "-b", "cmfb.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
-        (folder / "cmfb.log").write_text(done.stdout + done.stderr)
-        trouble = [line for line in (done.stdout + done.stderr).split("\n")
-                   if re.match(r"\s*(Error|ERROR|Fatal)", line) or "Timestep too small" in line]
-        if done.returncode or trouble:
-            raise LoopError(f"ngspice failed: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
-        smallest, margin = operating_margins(done.stdout, headroom_devices(netlist))
-        results = []
-        for number, (cell, net) in enumerate(LOOPS):
-            frequency, (driver, gate) = read_complex(folder / f"loop{number}_voltage.dat", 2)
-            _, (current,) = read_complex(folder / f"loop{number}_current.dat", 1)
-            results.append((cell, net, phase_margin(frequency, tian(driver, gate, current)), abs(tian(driver, gate, current)[0])))
+        sinks = headroom_devices(netlist)
+        smallest, margin, results = math.inf, math.inf, []
+        for condition, offset in CONDITIONS:
+            name = f"cmfb_{condition}"
+            (folder / f"{name}.sp").write_text(deck(netlist, header, condition, offset))
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                                  timeout=1800)
+            (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+            trouble = [line for line in (done.stdout + done.stderr).split("\n")
+                       if re.match(r"\s*(Error|ERROR|Fatal)", line) or "Timestep too small" in line]
+            if done.returncode or trouble:
+                raise LoopError(f"ngspice failed at {condition}: "
+                                f"{(trouble or ['exit code %d' % done.returncode])[0].strip()}")
+            vds, vds_margin = operating_margins(done.stdout, sinks)
+            smallest, margin = min(smallest, vds), min(margin, vds_margin)
+            for number, (cell, net) in enumerate(LOOPS):
+                frequency, (driver, gate) = read_complex(folder / f"loop{number}_{condition}_voltage.dat", 2)
+                _, (current,) = read_complex(folder / f"loop{number}_{condition}_current.dat", 1)
+                gain = tian(driver, gate, current)
+                results.append((cell, net, condition, phase_margin(frequency, gain), abs(gain[0])))
     except LoopError as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
     print(f"bbgm_vds_min_mv = {smallest * 1e3:.1f}")
     print(f"bbgm_margin_min_mv = {margin * 1e3:.1f}")
-    for cell, net, found, low in results:
+    for cell, net, condition, found, low in results:
         if found is None:
-            print(f"loop {cell}/{net}: gain {20 * math.log10(low):.1f} dB at 1 kHz never crosses 0 dB")
+            print(f"loop {cell}/{net} at {condition}: gain {20 * math.log10(low):.1f} dB at 1 kHz never crosses 0 dB")
             print("pm_deg = nan")
         else:
-            print(f"loop {cell}/{net}: gain {20 * math.log10(low):.1f} dB at 1 kHz, crossover {found[0] / 1e6:.1f} MHz")
+            print(f"loop {cell}/{net} at {condition}: gain {20 * math.log10(low):.1f} dB at 1 kHz, "
+                  f"crossover {found[0] / 1e6:.1f} MHz")
             print(f"pm_deg = {found[1]:.1f}")
     return 0
 

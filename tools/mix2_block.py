@@ -3,68 +3,91 @@
 import argparse
 import math
 import os
-import re
 import sys
 
+import numpy as np
+
+import saturation
 import spectrum
 
-DEVICE = r"@n\.xmix2\.{0}\.nsg13_lv_nmos\[{1}\]\s*=\s*(\S+)"
+Device = saturation.Device
+
+# Every device of mix2 by the nets of its drain, gate and source, so that an extracted netlist reads the same
+DEVICES = (
+    Device("XMT1", "tail_i1", "gl1", "0", "tail"),
+    Device("XMT2", "tail_i2", "gl2", "0", "tail"),
+    Device("XMT3", "tail_q1", "gl3", "0", "tail"),
+    Device("XMT4", "tail_q2", "gl4", "0", "tail"),
+    Device("XMU1", "casc_ip", "gu1", "tail_i1", "upper"),
+    Device("XMU2", "casc_in", "gu2", "tail_i1", "upper"),
+    Device("XMU3", "casc_ip", "gu3", "tail_i2", "upper"),
+    Device("XMU4", "casc_in", "gu4", "tail_i2", "upper"),
+    Device("XMU5", "casc_qn", "gu5", "tail_q1", "upper"),
+    Device("XMU6", "casc_qp", "gu6", "tail_q1", "upper"),
+    Device("XMU7", "casc_qn", "gu7", "tail_q2", "upper"),
+    Device("XMU8", "casc_qp", "gu8", "tail_q2", "upper"),
+    Device("XMC1", "rf_p", "vdd", "casc_ip", "cascode"),
+    Device("XMC2", "rf_n", "vdd", "casc_in", "cascode"),
+    Device("XMC3", "rf_p", "vdd", "casc_qp", "cascode"),
+    Device("XMC4", "rf_n", "vdd", "casc_qn", "cascode"),
+)
+
+# Tails and uppers share one geometry, so they share their threshold probes
+SHORT_PROBES = [(f"pa{index}", f"sa{index}") for index in range(5)]
+PROBES = {
+    "tail": SHORT_PROBES,
+    "upper": SHORT_PROBES,
+    "cascode": [(f"pc{index}", f"sc{index}") for index in range(5)],
+}
 
 
-def read_log(text):
-    """Tail current, tail gm and upper gm at the operating point, and the transimpedance at the wanted line."""
-    found = {}
-    for name, pattern in (("tail_current", DEVICE.format("xmt1", "ids")), ("tail_gm", DEVICE.format("xmt1", "gm")),
-                          ("upper_gm", DEVICE.format("xmu1", "gm")), ("zt_re", r"^zt_re\s*=\s*(\S+)"),
-                          ("zt_im", r"^zt_im\s*=\s*(\S+)")):
-        match = re.search(pattern, text, re.M | re.I)
-        if not match:
-            raise spectrum.DataError(f"the log has no {name}")
-        try:
-            found[name] = float(match[1])
-        except ValueError:
-            raise spectrum.DataError(f"the log's {name} is not a number") from None
-    if not all(math.isfinite(value) for value in found.values()) or found["tail_current"] <= 0:
-        raise spectrum.DataError("the operating point is not usable")
-    return found
+def line(table, name, bin):
+    return spectrum.lines_of(spectrum.one_period(table, name))[bin]
 
 
-def square_law_current(tail_current, tail_gm, upper_gm, if_volts, lo_volts):
-    """Differential-mode current of both cells at the wanted line, for an ideal square-root-domain cell.
-
-    Each cell steers upper_gm * v_IF * v_LO / C' with C' = 2 I / gm of its tail device, half of it at the sum
-    frequency, and the differential-mode current is half the difference of the drain currents.
-    """
-    overdrive = 2 * tail_current / tail_gm
-    per_cell = upper_gm * if_volts * lo_volts / overdrive / 2 / 2
-    return 2 * per_cell
+def load_femtofarads(table, node, current, bin):
+    """Capacitance that a pin presents at one line, from its voltage and the current into it."""
+    voltage = line(table, node, bin)
+    if not abs(voltage) > 0:
+        raise spectrum.DataError(f"{node} carries no line at bin {bin}")
+    admittance = line(table, current, bin) / voltage
+    return admittance.imag / (2 * math.pi * bin * spectrum.BASEBAND_HZ) * 1e15
 
 
-def figures(table, log):
-    output = spectrum.lines_of(spectrum.one_period(table, "out_p") - spectrum.one_period(table, "out_n"))
-    if_volts = abs(spectrum.lines_of(spectrum.one_period(table, "gate_if"))[spectrum.IF_LINE])
-    lo_volts = abs(spectrum.lines_of(spectrum.one_period(table, "gate_lo"))[spectrum.LO_LINE])
-    predicted = square_law_current(log["tail_current"], log["tail_gm"], log["upper_gm"], if_volts, lo_volts)
-    transimpedance = abs(complex(log["zt_re"], log["zt_im"]))
-    measured = abs(output[spectrum.WANTED])
-    return {
-        "sideband_dbm": spectrum.dbm(measured),
-        "irr_db": spectrum.db(measured / abs(output[spectrum.IMAGE])),
-        "gate_if_mv": if_volts * 1e3,
-        "gate_lo_mv": lo_volts * 1e3,
-        "square_law_db": spectrum.db(measured / (predicted * transimpedance)),
+def figures(table, devices=DEVICES, probes=PROBES):
+    output = np.abs(spectrum.lines_of(spectrum.one_period(table, "out_p") - spectrum.one_period(table, "out_n")))
+    wanted = output[spectrum.WANTED]
+    if not wanted > 0:
+        raise spectrum.DataError("the wanted line is exactly zero")
+    readings = saturation.probe_readings(table, probes)
+    margins = saturation.margins(table, devices, readings)
+    result = {
+        "sideband_dbm": spectrum.dbm(wanted),
+        "irr_db": spectrum.db(wanted / output[spectrum.IMAGE]),
+        "carrier_dbc": spectrum.db(output[spectrum.CARRIER] / wanted),
+        "gate_if_mv": abs(line(table, "gu1", spectrum.IF_LINE)) * 1e3,
+        "gate_lo_mv": abs(spectrum.lines_of(spectrum.one_period(table, "gl1") - spectrum.one_period(table, "gl2"))
+                          [spectrum.LO_LINE]) * 1e3,
+        "if_node_mv": abs(line(table, "if_node", spectrum.IF_LINE)) * 1e3,
+        "if_load_ff": load_femtofarads(table, "if_node", "if_load", spectrum.IF_LINE),
+        "lo_node_mv": abs(line(table, "lo_node", spectrum.LO_LINE)) * 1e3,
+        "lo_load_ff": load_femtofarads(table, "lo_node", "lo_load", spectrum.LO_LINE),
+        "idd_ma": float(np.mean(spectrum.one_period(table, "idd"))) * 1e3,
+        "sat_margin_mv": min(margins.values()) * 1e3,
     }
+    for kind in sorted({device.kind for device in devices}):
+        result[f"sat_{kind}_mv"] = min(margins[device.name] for device in devices if device.kind == kind) * 1e3
+    return result
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Second-stage output against the square-law prediction.")
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser = argparse.ArgumentParser(description="Second-stage block figures from one coherent baseband period.")
+    parser.add_argument("data", nargs="?", help="wrdata file (default: mix2_block.dat in $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
+    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "mix2_block.dat")
     try:
-        with open(os.path.join(arguments.folder, "run.log")) as handle:
-            log = read_log(handle.read())
-        result = figures(spectrum.read_table(os.path.join(arguments.folder, "mix2_block.dat")), log)
-    except (OSError, spectrum.DataError) as error:
+        result = figures(spectrum.read_table(path))
+    except spectrum.DataError as error:
         print(f"mix2_block: {error}", file=sys.stderr)
         return 1
     return spectrum.print_figures(result, "mix2_block")

@@ -102,6 +102,13 @@ def tx_figures(table):
         figures["load_ratio"] = load_current / float(np.mean(one_period(table, "mix2_dc")))
     if "gate_if" in table:
         figures["if_gate_mv"] = float(np.abs(lines_of(one_period(table, "gate_if"))[IF_LINE])) * 1e3
+    if "node_if" in table:
+        figures["if_node_mv"] = float(np.abs(lines_of(one_period(table, "node_if"))[IF_LINE])) * 1e3
+    if "tail_i1" in table:
+        import mix2_block
+        import saturation
+        margins = saturation.margins(table, mix2_block.DEVICES, saturation.probe_readings(table, mix2_block.PROBES))
+        figures["sat_margin_mv"] = min(margins.values()) * 1e3
     return figures
 
 

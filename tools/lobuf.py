@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+
+import argparse
+import cmath
+import math
+import os
+import sys
+
+import numpy as np
+
+import spectrum
+
+LO_LINE = spectrum.LO_LINE
+LO_HD3 = 3 * spectrum.LO_LINE
+SIDES = ("loi_p", "loi_n", "loq_p", "loq_n")
+
+
+def figures(table):
+    lines = {side: spectrum.lines_of(spectrum.one_period(table, side)) for side in SIDES}
+    in_phase = lines["loi_p"] - lines["loi_n"]
+    quadrature = lines["loq_p"] - lines["loq_n"]
+    if not abs(in_phase[LO_LINE]) > 0 or not abs(quadrature[LO_LINE]) > 0:
+        raise spectrum.DataError("an LO output has no line at 1.2 GHz")
+
+    # The Q input lags I by 90 degrees, so a perfect buffer gives arg(I) - arg(Q) = +90
+    lag = math.degrees(cmath.phase(in_phase[LO_LINE] / quadrature[LO_LINE]))
+    hd3 = max(spectrum.db(abs(pair[LO_HD3]) / abs(pair[LO_LINE])) for pair in (in_phase, quadrature))
+    return {
+        "level_mv": float(np.mean([abs(lines[side][LO_LINE]) for side in SIDES])) * 1e3,
+        "hd3_dbc": hd3,
+        "iq_amplitude_pct": (abs(in_phase[LO_LINE]) / abs(quadrature[LO_LINE]) - 1) * 100,
+        "iq_phase_deg": (lag - 90 + 180) % 360 - 180,
+        "idd_ma": float(np.mean(spectrum.one_period(table, "idd"))) * 1e3,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Level, third harmonic and quadrature of the LO buffer outputs.")
+    parser.add_argument("data", nargs="?", help="wrdata file (default: lobuf.dat in $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "lobuf.dat")
+    try:
+        result = figures(spectrum.read_table(path))
+    except spectrum.DataError as error:
+        print(f"lobuf: {error}", file=sys.stderr)
+        return 1
+    return spectrum.print_figures(result, "lobuf")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
