@@ -1,8 +1,13 @@
 SIGNOFF ?= signoff
+PYTHON ?= python3
 CONFIG := signoff/modulator.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCK_BENCHES := bias lobuf bbgm mix1 mix2-block
 
-.PHONY: all sim startup cmfb mix2-block pytest signoff test clean
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+PDK_ROOT ?= /opt/pdk
+
+.PHONY: all sim startup cmfb $(BLOCK_BENCHES) blocks layout layout-png pytest signoff test mismatch300 crossings clean
 
 all: test
 
@@ -16,12 +21,32 @@ startup:
 cmfb:
 	$(SIGNOFF) sim $(CONFIG) cmfb --corner tt
 
+bias lobuf bbgm mix1:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
+
 mix2-block:
 	$(SIGNOFF) sim $(CONFIG) mix2_block --corner tt
 
+blocks: $(BLOCK_BENCHES)
+
+# Longer runs outside CI, whose results are committed
+mismatch300:
+	$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 300
+	$(PYTHON) tools/mismatch.py
+
+crossings:
+	$(PYTHON) tools/crossings.py
+
+# The drawn second-stage core; the PNG for the documents is committed, the GDS is not
+layout:
+	$(KLAYOUT) -r layout/mix2.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
+
 # Measurement code, then the whole sign-off of every configuration
 pytest:
-	python3 -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 signoff:
 	@status=0; for config in $(CONFIGS); do \
@@ -29,7 +54,7 @@ signoff:
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-test: pytest signoff
+test: pytest layout signoff
 
 clean:
 	rm -rf build
