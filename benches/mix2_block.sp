@@ -10,8 +10,9 @@ Second stage with its coupling, bias and tank, driven as the modulator drives it
 .param flo=1.2e9 fbb=18.75e6 fif={flo+fbb}
 
 * SOURCE IMPEDANCES AND LEVELS
-* An IF node of mix1 is 1 kohm with 250 fF of its own. The open-circuit level leaves 42.5 mV per side at the
-* node when the couplings present 130 fF, the IF that the whole modulator delivers at ss_hot (tx).
+* An IF node of mix1 is 1 kohm with 250 fF of its own. The open-circuit level leaves 38 mV per side at the
+* node behind the extracted core's 173 fF of couplings and gate wiring, near the 36.6 mV that the whole
+* modulator delivers at ss_hot (tx, extracted).
 * A lobuf output is 300 ohm with 120 fF of mix1 couplings and wiring. The open-circuit level leaves 0.16 V
 * per side behind a 0.12 pF load, with the third harmonic of opposite rotation at -46 dBc, lobuf's limit.
 .param rif=1k cif=250f aif=0.1308
@@ -76,8 +77,8 @@ rloadn out_n 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* Two baseband periods settle the couplings, the third is sampled
-tran 6.5104e-12 160e-9 100e-9 6.5104e-12
+* One baseband period settles the couplings, the second is sampled
+tran 6.5104e-12 106.67e-9 50e-9 6.5104e-12
 let out_p = v(out_p)
 let out_n = v(out_n)
 let idd = i(vtank)

@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the requirements by reviewers who had no part in it, and each fault below was shown by a
 worked case. A second reading of the plan added case 8. Cases 9 and 10 came from the first-cut simulations and are
-kept here because they change the plan's budget.
+kept here because they change the plan's budget. Cases 11 to 15 come from the review of revision 2, and cases 16 to
+18 from building and drawing it.
 
 .. list-table::
    :header-rows: 1
@@ -62,19 +63,76 @@ kept here because they change the plan's budget.
      - The IF node's own capacitance, mostly the coupled mix2 upper gates, keeps the IF below the budgeted 0.5 C' at
        the mix2 gates, and the sideband misses -12 dBm with little current to spare.
      - blocks sideband
-     - Confirmed: 31 mV at one upper gate against about 50 mV (tx, tt). Not fixed in the first cut, and listed.
+     - Confirmed in the first cut: 31 mV at one upper gate against about 50 mV (tx, tt). Revision 2 narrows the upper
+       devices and carries the IF DC in PMOS sources, and the row is still open (case 16).
      - row ``if_gate_level`` (pending); row ``sideband`` (pending)
    * - 9
      - For a differential drain swing the common source of each mix2 upper pair stays still, so the tank sees every
        upper device's gds and its Cgd feedback. The drains present about 280 ohm differential, and the tank's loaded Q
        is near 1.
      - blocks sideband
-     - Upper devices at L = 0.3 um. A cascode does not fit under 1.08 V at ss_cold. Neutralising capacitors gave +30% of
-       drain resistance in a scratch run and are not in the design yet.
-     - mix2_block prints the drain transimpedance at the wanted line; row ``sideband`` (pending)
+     - First cut: upper devices at L = 0.3 um. Revision 2 puts a common-gate cascode with its gate on vdd between each
+       upper pair and the tank (case 12), which hides the upper devices from the coils.
+     - ``tx`` prints ``load_ratio`` (0.034 in the first cut, 0.11 in revision 2 at tt); row ``sideband`` (pending)
    * - 10
      - The LO raises the mean current of the square-law mix2 tails by its square, so with replicas sized for the DC
        current the supply reached 29.94 mA at tt.
      - costs supply_current margin
      - The vg2l replica was widened for 3.4 mA per tail with the LO on: 28.3 mA in all.
      - row ``supply_current``
+   * - 11
+     - At ss_hot a mix2 tail at 1.0 C' of LO peaks at 1.5 C', the tail drain falls and the tail leaves saturation at
+       each LO crest, which puts an LO third harmonic on the image. A coil model whose series resistor sets Q 8 also
+       drops the drains by 0.1 V at DC.
+     - blocks irr or sideband at ss_hot
+     - Tails at 0.13 V and uppers at 0.16 V of 2 Id / gm, replicas from a threshold-referenced line. The coil model
+       carries 3.5 ohm of DC resistance and its RF loss in a separate parallel resistor.
+     - ``tx`` and ``mix2_block`` print ``sat_margin_mv`` at every corner; rows ``irr`` and ``sideband`` at ss_hot
+   * - 12
+     - At ss_cold a replica for the cascode gates would have to sit above vdd.
+     - blocks irr at ss_cold
+     - Cascode gates on vdd, L = 0.5 um with 10 um fingers at low density, so their sources sit near 0.55 V at ss_cold.
+     - ``sat_margin_mv`` at ss_cold; ``mix2_block`` at the slow_cold crossing (make crossings)
+   * - 13
+     - The IF node of revision 2 grows to about 450 fF, so the IF at the upper gates falls to about 41 mV at ss_hot.
+     - blocks if_gate_level
+     - PMOS sources near 0.3 V Veff, 45 um upper devices whose couplings present at most 130 fF, and 16 fF capacitors
+       that cancel the quads' Cgd. The node holds 368 fF at tt, but mix1's IF current follows K, and the row stays open
+       (case 16).
+     - row ``if_gate_level`` (pending); ``tx`` prints ``if_node_mv``; the ``mix1`` bench
+   * - 14
+     - lobuf at 5 mA with the added load swings most of each side's current, and its third harmonic lands on the image.
+     - costs irr margin
+     - lobuf keeps about 6 mA, with rsil AC loads over PMOS sources under one common-mode loop.
+     - the ``lobuf`` bench prints ``hd3_dbc`` at every corner and crossing; rows ``irr``, ``irr_mismatch`` and
+       ``supply_current``
+   * - 15
+     - With a constant-gm mix1 tail the quad overdrive falls at ss_cold while the drives stay, so a quad device cuts
+       off when both drives peak, and lobuf and bbgm lose linearity with their current.
+     - costs cim3 margin at ss_cold
+     - The mix1 tail takes a current that follows the mobility, so C' holds at 0.19 to 0.20 V. lobuf and bbgm take three
+       quarters of their current from a threshold reference, within 0.93 to 1.08 of tt at the corners.
+     - the ``mix1`` bench prints ``min_current_ratio``; the ``bias`` bench prints each output's ratio; row ``cim3`` at
+       ss_cold
+   * - 16
+     - Both stages convert in proportion to K, the IF node is set by its capacitance, and mix2's couplings may present
+       only 130 fF. mix2 then carries 4.7 mA against the 11 mA planned, and the sideband of revision 2 falls 4 to 8 dB
+       short, most at ss_hot.
+     - blocks sideband
+     - None within revision 2. The row stays open with its attempts, and a third attempt needs a change to the plan that
+       goes through review first.
+     - row ``sideband`` of both configurations (pending)
+   * - 17
+     - The first draw of mix2 routed every net across the whole array with shields at 0.3 um. Each upper gate carried
+       73 fF of wiring against its own 57 fF, and LO spines beside IF spines put the LO on the upper gates, so the
+       carrier of the extracted block rose to -35 dBc.
+     - costs sideband and carrier
+     - Rows no longer than about 45 um, tracks only as long as their row, 1 um between wires, and the I cell's spines on
+       one side and the Q cell's on the other. An upper gate now carries about 30 fF.
+     - ``signoff/mix2.toml`` simulates ``mix2_block`` extracted; row ``carrier_typ`` on the extracted core
+   * - 18
+     - At ff, 85 C and 1.08 V, vcm1 follows the quads' threshold down to 0.70 V, and bbgm's input devices leave
+       saturation at the input crest (HD3 -35.5 dBc, -31.1 dBc with wcs passives).
+     - costs cim3 there
+     - Not mended. Listed in the open items.
+     - the ``bbgm`` bench at the fast_hot_low and fast_wcs crossings (make crossings)

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import bbgm  # noqa: E402
 import spectrum  # noqa: E402
+from tables import write  # noqa: E402
 
 SCRIPT = ROOT / "tools" / "bbgm.py"
 BASEBAND_HZ = 18.75e6
@@ -34,14 +35,6 @@ def table(level=0.08, hd3_i=-60.0, hd3_q=-70.0, offset_i=2e-3, offset_q=-1e-3):
     for tail, pin in bbgm.TAILS:
         columns[f"margin_{tail}"] = 0.1 + 0.5 * (inputs[pin] - 0.7)
     return columns
-
-
-def write(path, columns):
-    names = list(columns)
-    with open(path, "w") as stream:
-        stream.write(" ".join(names) + "\n")
-        np.savetxt(stream, np.column_stack([columns[name] for name in names]), fmt="%.12e")
-    return path
 
 
 def test_known_answer():

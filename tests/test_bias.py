@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import bias  # noqa: E402
 import spectrum  # noqa: E402
+from tables import write  # noqa: E402
 
 SCRIPT = ROOT / "tools" / "bias.py"
 
@@ -20,14 +21,6 @@ def table(ib_lo=45e-6, ib_bb=100e-6, ib_m1=25e-6, core=49e-6, idd=470e-6):
     design = np.full_like(time, 50e-6)
     return {"time": time, "ib_lo": ib_lo * ramp, "ib_bb": ib_bb * ramp, "ib_m1": ib_m1 * ramp, "core": core * ramp,
             "idd": idd * ramp, "design_lo": design, "design_bb": design, "design_m1": design}
-
-
-def write(path, columns):
-    names = list(columns)
-    with open(path, "w") as stream:
-        stream.write(" ".join(names) + "\n")
-        np.savetxt(stream, np.column_stack([columns[name] for name in names]), fmt="%.9e")
-    return path
 
 
 def test_known_answer():

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import lobuf  # noqa: E402
 import spectrum  # noqa: E402
+from tables import write  # noqa: E402
 
 SCRIPT = ROOT / "tools" / "lobuf.py"
 LO_HZ = 1.2e9
@@ -26,14 +27,6 @@ def table(level=0.16, hd3_i=-50.0, hd3_q=-60.0, gain_q=1.0, lag_deg=90.0, idd=6e
     quadrature = gain_q * level * np.cos(phase - lag) + third_q * np.cos(3 * (phase - lag))
     return {"time": time, "loi_p": 0.7 + in_phase, "loi_n": 0.7 - in_phase, "loq_p": 0.7 + quadrature,
             "loq_n": 0.7 - quadrature, "idd": np.full_like(time, idd)}
-
-
-def write(path, columns):
-    names = list(columns)
-    with open(path, "w") as stream:
-        stream.write(" ".join(names) + "\n")
-        np.savetxt(stream, np.column_stack([columns[name] for name in names]), fmt="%.12e")
-    return path
 
 
 def test_known_answer():

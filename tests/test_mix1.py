@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import mix1  # noqa: E402
 import spectrum  # noqa: E402
+from tables import write  # noqa: E402
 
 PERIOD = 1 / spectrum.BASEBAND_HZ
 POINTS = 2 * spectrum.POINTS
@@ -43,14 +44,6 @@ def record(levels=(1.0, 1.0, 1.0, 1.0), image_dbc=-40.0, cim3_dbc=-45.0, q_sign=
     for name, swing in zip(mix1.QUAD_DEVICES, swings):
         columns[name] = DC_CURRENT * (1 + swing * np.cos(phase(time, 64) + 0.3))
     return columns
-
-
-def write(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.12e")
-    return path
 
 
 def test_known_levels_and_lines():

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import spectrum  # noqa: E402
+from tables import write  # noqa: E402
 
 PERIOD = 1 / spectrum.BASEBAND_HZ
 WANTED_VOLTS = 0.2
@@ -39,14 +40,6 @@ def table(wave, periods=3, points=spectrum.POINTS, extra=None):
     columns = {"time": time, "out_p": output / 2, "out_n": -output / 2}
     columns.update(extra(time) if extra else {})
     return columns
-
-
-def write(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt="%.12e")
-    return path
 
 
 def run(path):

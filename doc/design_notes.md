@@ -1,39 +1,106 @@
 # Design notes
 
-Each note is a failure met while building the first cut, with its cause and what we did about it. Figures name the bench and corner that made them, and all are schematic simulations. Figures marked scratch come from block benches that were run outside the repository while designing, and the committed benches do not reproduce them.
+Each note is a failure met while building the modulator, with its cause and what we did about it. Figures name the bench and corner that made them. Figures marked scratch come from decks that were run outside the repository while designing, and the committed benches do not reproduce them. Figures of this revision come from the whole `signoff run` of a clean clone (CI run) or from `signoff sim` of one committed bench, and the drawn mix2 is extracted in every bench of both configurations.
 
-## Second stage
+## Sideband attempts
 
-- **The upper quads load the tank.** With ideal IF and LO drive at the planned levels, mix2 with 0.13 um upper devices gave -19.5 dBm (scratch mix2 bench, tt, 9.8 mA). An AC probe at the drains showed a differential output resistance near 450 ohm. For a differential drain swing the common source of each upper pair does not move, so the tail gives no cascode gain and every upper device shows its own gds, about 0.5 /V times its current at L = 0.13 um. A cascode would need a gate above 1.08 V at ss_cold, so we moved the upper devices to L = 0.3 um and kept the stack at two. The loss is still the main reason the sideband row is open.
-- **Drain-gate feedback adds to that load.** Cgd feeds the drain swing back to the AC-coupled upper gates, and the upper gm turns it into a conductance of about gm Cgd / Cgate. Grounding the gates at 2.4 GHz raised the drain resistance from 282 to 355 ohm, and cross-coupled 22 fF neutralising MIMs gave 369 ohm (mix2_block deck, tt, edited in scratch). Neutralisation is not in the design yet, because its match to the bias-dependent Cgd needs a corner check.
-- **Image from the LO port.** With ideal quadrature drive the image still fell from 45.7 to 34 dBc as the tail-gate LO rose from 63 to 127 mV per side (scratch mix2 sweep, tt). The upper pair's common source swings with its Vgs, about 0.15 V at the LO, and the short tail device's output conductance turns that swing into a cubic term of the LO. We kept the tail-gate LO near 1.0 C' and the upper devices near 0.2 V Veff, where this swing is smallest.
-- **The tank is broad.** With the drains loaded as above, its loaded Q is near 1, and the coil value and tap moved the sideband by only 1 dB (7 nH with a 0.5 pF tap, against 6 to 10 nH). The coil model is 7 nH with Q 8 at 2.42 GHz.
-- **The square-law prediction holds.** The mix2 bench gives +0.2 dB between the measured sideband and the square-root-domain prediction from the devices' own gm and current (mix2_block, tt). The velocity-saturation loss that the plan carried is therefore already inside gm, and designing with Veff = 2 Id / gm costs nothing extra.
+The sideband row is open after two attempts.
 
-## First stage
+| Attempt | Netlist | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|---|
+| 1, first cut | schematic | -19.8 | -25.2 | -17.1 | -15.5 | whole signoff run of the first cut |
+| 2, revision 2 | mix2 as a schematic with estimated wire loads | -16.3 | -21.0 | -14.0 | -14.3 | `signoff sim` of tx before mix2 was drawn, not reproduced by this revision |
+| 2, revision 2 | mix2 extracted | -18.7 | -24.1 | -16.4 | -15.7 | CI run, tx |
 
-- **The IF at the mix2 gates is low.** At tt the IF reaches 31 mV at one upper gate, against about 50 mV planned (tx, tt). The IF node carries about 460 fF, mostly the two coupled upper gates and the 120 um PMOS loads, so at 1.2 GHz it presents about 280 ohm whatever the resistive load.
-- **More current alone does not raise the IF.** A quad's output is 8 K x y, so at fixed devices and drive levels a larger tail only raises the overdrive. Raising both drives to the 0.75 C' rule and widening the devices by a third gave +4 dB at 8 mA (scratch core deck, tt), which the 30 mA budget could not carry.
-- **IF common-mode reference.** The reference sits halfway between vdd and the shared tail, so the quads and the PMOS loads share the headroom at every supply.
+All figures are in dBm against -12 dBm at every corner.
 
-## LO buffer
+- **Both stages convert in proportion to K.** A square-law multiplier gives sqrt(Ku Kt) v_LO v_IF in the second stage and 4 K x y in the first, so ss_hot loses the mobility twice. The IF at an upper gate is 44.5 mV at tt and 30.3 mV at ss_hot (CI run, tx), and the sideband spans 8.4 dB over the corners.
+- **The IF node is set by its capacitance.** mix1's IF node holds about 370 fF (scratch, tt), 350 ohm at 1.22 GHz, so an rsil load cannot hold the IF over temperature and more mix1 current only raises its overdrive. At the swing rule the IF current grows with mix1's current, which the 30 mA row limits.
+- **Wider upper devices do not help.** The second stage's output grows as the square root of the upper width while the IF at its gates falls with the added capacitance, and the two balance near the 45 um chosen. The contract of this revision allowed 130 fF of couplings on an IF node, so mix2 runs at 4.7 mA against the 11 mA that the plan budgeted, and the supply is 20.8 mA at tt (CI run, tx).
+- **The drawn core costs 2.4 dB at tt.** Its gate wiring adds about 30 fF to each upper gate and 45 fF to each tail gate (extraction of this revision), so the IF at an upper gate falls from 54 to 44.5 mV at tt.
+- A third attempt needs a change to the plan, which goes through a review first. The directions that the figures point to are the 9 mA left in the budget at tt (for mix1 and the mix2 tails), a baseband drive that rises at hot, and a larger LO at the mix2 tail gates.
 
-- **HD3 follows the share of each side's current that swings.** The 0.42 pF load needs about 0.9 mA peak per side at 0.19 V, which gave -42 dBc on a 1.24 mA side (scratch lobuf bench, 0.4 pF load, tt). We traded gain for linearity at the largest current that the budget allows: the gain is 1.08 (0.160 V per side, -48.8 dBc, scratch lobuf bench, tt).
-- **rsil loads pushed the pair into triode at ss_hot.** rsil is 34% higher there, which left 0.09 V on the pair and -35 dBc (scratch lobuf bench). The loads are rppd.
-- **The tails left saturation at the bottom of the swing.** The source nodes swing about 0.1 V, so the tails were widened to a 0.15 V Vdsat and their drain voltage is set by the gate-bias replica.
-- **A cosine source that steps at zero corrupts the bench.** The 40 ns input coupling kept an offset that read as a 3% I/Q error and 6 dB more HD3 (scratch lobuf bench). The LO sources of tx and mix2_block ramp up over 4 ns.
+## Second stage (revision 2)
 
-## Baseband transconductor
+- **The upper gates hold more overlap than channel.** At L = 0.13 um the kit's gate capacitance is 1.26 fF/um in saturation, and about 0.9 fF/um of it stays with the device off (scratch characterisation, tt), so the short upper devices cut the IF node's load far less than the plan's factor of three. The contract's 130 fF then allows 45 um upper devices at about 0.5 mA each.
+- **Cascodes detuned the tank.** Cascodes with 5 um fingers sized for 11 mA at ss_cold pulled the resonance below 2.25 GHz even with 7 nH (scratch tank scan). The cascodes use 10 um fingers at L = 0.5 um, whose threshold and drain capacitance per mA are lowest, and their sources sit near 0.55 V at ss_cold.
+- **No separate tuning capacitor fits.** With the cascode drains and a tap that loads the coils near Rp / 2, any tuning capacitor pulled the resonance below 2.3 GHz (scratch tank scan). The 0.34 pF tap and the drains tune the 8 nH coils alone.
+- **Replicas on the constant-gm line starved the tails at ss_cold.** The tails fell to 0.09 V of overdrive and the image to 31.4 dBc (scratch mix2 deck, ss_cold). Both mix2 replicas draw from the threshold-referenced line, and the tails hold 0.115 to 0.131 V over the corners (scratch).
+- **A fixed rppd head left the tails 21 mV of margin at ss_hot.** A quarter of the head drop in rsil lifts the tail drains when hot (scratch mix2 deck, ss_hot).
+- **The tail replica copies at its own drain voltage.** The replica diode sits near 0.5 V against 0.27 V on the tails, so its width ratio gives 0.7 of the expected current, and the unit counts were set from simulation.
+- **Threshold probes must span the cascode sources.** At ff_cold the cascode sources sit above 0.8 V, so the probes run from 0 to 1.0 V (mix2_block, ff_cold).
+- **The square-law check of the first cut needs device parameters,** which the extracted core renumbers, so the block bench now reads only node voltages and source currents. Its last value was +0.15 dB at tt and -0.24 dB at ss_hot (mix2_block of the first cut).
 
-- **The five-transistor common-mode amplifier went into triode.** The tail gates sit about 0.35 V below vcm1, so its input pair lost saturation and the output common mode was 20 to 36 mV off (scratch bbgm bench). It is a mirror OTA now.
+## First stage (revision 2)
+
+- **Cgd feedback loaded the IF node.** Each quad device's Cgd turned into about 0.55 mS at the IF, and the node fell to 220 ohm (scratch mix1 deck, tt). A 16 fF capacitor from each gate to the opposite IF node cancels it, and the node presents 311 ohm (scratch).
+- **CIM3 stops near -42.5 dBc.** The quad device's own fourth-order term sets it at 78 mV of baseband, and neither the LO, the gate network nor cut-off is involved (scratch mix1 deck, ss_cold). Holding C' near 0.2 V and the quad drains at 0.4 V or more keeps -41.5 dBc at ss_cold (CI run, tx), 1.5 dB inside the row, where the plan asked for 3 dB.
+- **C' fell to 0.13 V at ss_cold with a constant-gm tail.** The tail reference is now a Vgs across rsil, which follows the mobility, less half a constant-gm unit, and C' holds at 0.19 to 0.20 V at every corner (mix1 bench).
+- **The tail mirror ran 12% low at ss_cold.** Its drain sat at 0.24 V against 0.44 V on the reference, so a 2.3 kohm rhigh now drops the reference drain to match.
+- **The common-mode loop had 41 degrees,** crossing over at 72 MHz near poles of the tail gate line and the IF common mode (scratch). A 10 uA OTA with quarter-size output copies and 2.9 pF gives at least 63.6 degrees (CI run, cmfb, ss_cold).
+- **bbgm's HD3 needs vcm1 near 0.8 V.** At tt it is -47.9 dBc at 0.70 V and -64.4 dBc at 0.80 V (scratch, ideal vcm1). vcm1 comes from a replica on a head fed mostly by constant-gm current, and stays within 0.76 to 0.82 V at the corners (scratch operating point). It falls to 0.70 V at ff, 85 C and 1.08 V, which is open (see Crossings).
+
+## LO buffer and bias (revision 2)
+
+- **The lobuf tails ran 20% low at ss_cold.** The mirror's diode sat at 0.49 V against 0.26 V on the tails. A cascode-like device holds the reference drain at the tails' Vds, and the tails copy within 3% at every corner.
+- **PMOS sources of 120/0.3 um left HD3 at -48 dBc at ss_hot,** because their Vdsat was 0.29 V. They are 150/0.2 um.
+- **A 102 um pair neared triode at the current crest.** It is 140 um with the sources lowered, and HD3 is -52.8 to -58.8 dBc over the corners (lobuf bench).
+- **ib_lo and ib_bb fell to 0.57 of tt at ss_cold** on the constant-gm line alone. Three quarters now come from a Vgs-over-rppd threshold reference, and both stay within 0.93 to 1.08 of tt at the corners (bias bench).
+- **A planted fault looked uncaught in a scratch copy.** ngspice had read the nested .include files from the original tree, because one file was included from there first. Every include of a patched copy must come from the copy.
+- **A failed ngspice run left the old result in place,** and the post script read it. Scratch runs clear their folder and check the log for errors.
+
+## Drawn core
+
+- **The pwell of each row floated.** Magic grows the pwell 0.13 um around diffusion and closes gaps under 0.84 um, so each row is its own island, and the substrate ring 10 um away tied none of them. LVS reported the bodies untied. Tap columns now sit in every row, which also keeps each device within 20 um of a tie (LU.b).
+- **Off-grid contacts were not extracted.** Contact arrays centred on a computed position fell between 5 nm grid lines, and Magic did not make them ptap contacts. Every edge is snapped to 5 nm.
+- **The first floorplan loaded the gates.** Full-width tracks between vss shields at 0.3 um put 73 fF on each upper gate and 95 fF on each tail gate, and LO spines beside IF spines put the LO on the upper gates. The extracted block gave -26.2 dBm and a carrier of -34.8 dBc at tt, against -19.7 dBm on the schematic (mix2_block at the levels of that time). Rows no longer than about 45 um, tracks only as long as their row, 1 um between wires and the I cell's spines on the other side from the Q cell's bring the gates to about 30 and 45 fF, and the block to -21.9 dBm and -44.7 dBc at tt (mix2_block, tt, extracted).
+- **Five upper fingers do not split into two mirrored rows.** The upper devices use 12 fingers of 3.75 um rather than 10 of 4.5 um, the same width and length.
+
+## Crossings
+
+The block benches ran once at four crossings outside CI (make crossings), and the table is in the crossings document. Two misses stand.
+
+- **bbgm at fast and hot with a low supply.** At ff, 85 C and 1.08 V its HD3 is -35.5 dBc, and -31.1 dBc with wcs passives. vcm1 follows the quads' threshold down to 0.70 V there while bbgm's input devices need a higher drain at the input crest. This is listed in the open items.
+- **The IF falls further there.** mix1 delivers 40.6 and 41.5 mV at its IF node at the two fast and hot crossings, against 54.6 mV at tt (CI run, tx), which adds to the open sideband.
+
+## Mismatch
+
+The 30-sample run of CI gives a worst image rejection of 34.6 dBc (sample 10) and a worst carrier of -31.2 dBc (sample 30), against 25 dBc and -25 dBc. The stretch row of 35 dBc misses by 0.4 dB.
+
+<!-- make mismatch300: start -->
+The 300-sample run has not been made at this revision.
+<!-- make mismatch300: end -->
+
+## First cut
+
+### Second stage
+
+- **The upper quads load the tank.** With ideal IF and LO drive at the planned levels, mix2 with 0.13 um upper devices gave -19.5 dBm (scratch mix2 bench, tt, 9.8 mA). An AC probe at the drains showed a differential output resistance near 450 ohm. For a differential drain swing the common source of each upper pair does not move, so the tail gives no cascode gain and every upper device shows its own gds, about 0.5 /V times its current at L = 0.13 um. Revision 2 adds cascodes with their gates on vdd.
+- **Drain-gate feedback adds to that load.** Cgd feeds the drain swing back to the AC-coupled upper gates, and the upper gm turns it into a conductance of about gm Cgd / Cgate. Grounding the gates at 2.4 GHz raised the drain resistance from 282 to 355 ohm, and cross-coupled 22 fF neutralising MIMs gave 369 ohm (mix2_block deck of the first cut, tt, edited in scratch).
+- **Image from the LO port.** With ideal quadrature drive the image still fell from 45.7 to 34 dBc as the tail-gate LO rose from 63 to 127 mV per side (scratch mix2 sweep, tt). The upper pair's common source swings with its Vgs, about 0.15 V at the LO, and the short tail device's output conductance turns that swing into a cubic term of the LO. We kept the tail-gate LO near 1.0 C'.
+- **The tank is broad.** With the drains loaded as above, its loaded Q is near 1, and the coil value and tap moved the sideband by only 1 dB (7 nH with a 0.5 pF tap, against 6 to 10 nH).
+- **The square-law prediction holds.** The mix2 bench of the first cut gave +0.2 dB between the measured sideband and the square-root-domain prediction from the devices' own gm and current (tt), so designing with Veff = 2 Id / gm carries the velocity-saturation loss already.
+
+### First stage
+
+- **The IF at the mix2 gates is low.** At tt the IF reached 31 mV at one upper gate, against about 50 mV planned (tx of the first cut, tt). The IF node carried about 460 fF, mostly the two coupled upper gates and the 120 um PMOS loads.
+- **More current alone does not raise the IF.** A quad's output is 8 K x y, so at fixed devices and drive levels a larger tail only raises the overdrive. Raising both drives to the 0.75 C' rule and widening the devices by a third gave +4 dB at 8 mA (scratch core deck, tt).
+
+### LO buffer
+
+- **HD3 follows the share of each side's current that swings.** The 0.42 pF load needs about 0.9 mA peak per side at 0.19 V, which gave -42 dBc on a 1.24 mA side (scratch lobuf bench, 0.4 pF load, tt).
+- **rsil loads carrying DC pushed the pair into triode at ss_hot.** rsil is 34% higher there, which left 0.09 V on the pair and -35 dBc (scratch lobuf bench). Revision 2 carries the DC in PMOS sources, so the rsil loads set only the AC load.
+- **A cosine source that steps at zero corrupts the bench.** The 40 ns input coupling kept an offset that read as a 3% I/Q error and 6 dB more HD3 (scratch lobuf bench). Every LO source in the benches ramps up over 4 ns.
+
+### Baseband transconductor
+
+- **The five-transistor common-mode amplifier went into triode.** The tail gates sit about 0.35 V below vcm1, so its input pair lost saturation and the output common mode was 20 to 36 mV off (scratch bbgm bench). It is a mirror OTA.
 - **The tail sinks left saturation at the input trough** with 60 um tails and a large source-resistor drop. They are 200 um over a 200 ohm resistor.
-- **HD3 follows the output common mode.** A low common mode left the pair drains near triode at the input crest, and HD3 fell to about -50 dBc. An accurate loop and a narrower pair restored -61 dBc at tt (scratch bbgm bench).
-- **The loop had 40 to 51 degrees of margin** with a 16 um mirror. An 8 um mirror and a 0.94 pF MIM give 63 to 77 degrees over the corners (cmfb bench).
-- **Offset.** The output offset sigma is 0.84 mV at tt (scratch bbgm bench, 30 seeds), against about 0.3 mV that the carrier budget assumed, with the tail sinks the largest part. The carrier rows still pass at 30 samples, so we left it.
+- **The loop had 40 to 51 degrees of margin** with a 16 um mirror. An 8 um mirror and a 0.94 pF MIM raised it above 63 degrees.
+- **Offset.** The output offset sigma was 0.84 mV at tt (scratch bbgm bench, 30 seeds), against about 0.3 mV that the carrier budget assumed, with the tail sinks the largest part.
 
-## Bias
+### Bias
 
-- **The core started without its start-up device.** The supply ramp coupled into the core and the loop built up from nanoamps, so a disabled start-up could not be seen. A 1 pF MIM from the PMOS gate line to vdd holds the gates at the supply during the ramp. It also improves supply rejection, and at ss_cold the core now stays off without the start-up device.
+- **The core started without its start-up device.** The supply ramp coupled into the core and the loop built up from nanoamps, so a disabled start-up could not be seen. A 1 pF MIM from the PMOS gate line to vdd holds the gates at the supply during the ramp, and at ss_cold the core now stays off without the start-up device.
 - **The start-up device leaked 2.8 uA at ff_cold.** A long, narrow core diode raises vbn, and a long start-up device cut the leak to 4.4 nA (scratch bias bench).
-- **Headroom resistors of rppd left too little tail drain at ss_cold,** because the constant-gm current falls to 0.57 of tt there (scratch bias bench). They are rhigh, whose resistance rises when cold.
-- **The mix2 tail ran 25% over its design current with the LO on.** Under the square law the mean current rises by the LO's square, and the supply reached 29.94 mA (tx, tt). The vg2l replica is now 2.4 um wide, for 28.3 mA in all.
+- **The mix2 tail ran 25% over its design current with the LO on,** because under the square law the mean current rises by the LO's square (tx of the first cut, tt).
