@@ -103,7 +103,7 @@ kept here because they change the plan's budget. Cases 11 to 15 come from the re
    * - 14
      - lobuf at 5 mA with the added load swings most of each side's current, and its third harmonic lands on the image.
      - costs irr margin
-     - lobuf keeps about 6 mA, with rsil AC loads over PMOS sources under one common-mode loop.
+     - lobuf keeps about 6 mA, with rsil AC loads over PMOS sources under one common-mode loop. HD3 is -53.0 to -59.7 dBc at the corners and -50.2 dBc at the worst crossing.
      - the ``lobuf`` bench prints ``hd3_dbc`` at every corner and crossing; rows ``irr``, ``irr_mismatch`` and
        ``supply_current``
    * - 15

@@ -6,9 +6,9 @@ A filterless double-quadrature upconversion modulator for a 2.4 GHz Bluetooth tr
  bb_ip/in ─►┌──────┐ bbi ─►┌────────────────┐ ifi ─►┌─────────┐ ─► ┌────────────────┐ rf ┌──────┐
  bb_qp/qn ─►│ bbgm │ bbq ─►│ mix1           │ ifq ─►│ mix2_in │ ─► │ mix2           │───►│ tank │─► out_p/n
             └──────┘       │ 4 quads,       │       │ coupling│    │ 2 cells, LO on │    └──────┘  100 ohm
-                           │ one tail,      │   ┌──►│ and bias│    │ their tails    │
- lo_ip/in ─►┌──────┐ loi ─►│ IF loads       │   │   └─────────┘    └────────────────┘
- lo_qp/qn ─►│lobuf │ loq ─►└────────────────┘───┘
+                           │ one tail,      │   ┌──►│ and bias│    │ their tails,   │
+ lo_ip/in ─►┌──────┐ loi ─►│ IF loads       │   │   └─────────┘    │ cascoded drains│
+ lo_qp/qn ─►│lobuf │ loq ─►└────────────────┘───┘                  └────────────────┘
             └──────┘                 ┌──────┐ currents and replica biases to every block
                                      │ bias │
                                      └──────┘
@@ -16,24 +16,32 @@ A filterless double-quadrature upconversion modulator for a 2.4 GHz Bluetooth tr
 
 ## What sets it apart
 
-Both mixing stages are square-law multipliers that are linear in the LO, so neither makes an LO harmonic of its own. The sixteen devices of mix1's four quarter-square quads share one tail. For a quadrature LO and a constant-envelope baseband the sum of the squares of their gate signals is constant, so the tail stays still and velocity saturation lowers the gain without adding LO-cubed or baseband-cubed products. mix2 is a pair of square-root-domain cells whose LO drives the grounded-source tail pair, so sqrt(I1) - sqrt(I2) is exactly proportional to the LO. The third harmonic of opposite rotation that a limited LO would put on the image can then only come from the LO buffer, which is a degenerated, unlimited pair.
+Both mixing stages are square-law multipliers that are linear in the LO, so neither makes an LO harmonic of its own. The sixteen devices of mix1's four quarter-square quads share one tail. For a quadrature LO and a constant-envelope baseband the sum of the squares of their gate signals is constant, so the tail stays still and velocity saturation lowers the gain without adding LO-cubed or baseband-cubed products. mix2 is a pair of square-root-domain cells whose LO drives the grounded-source tail pair, so sqrt(I1) - sqrt(I2) is exactly proportional to the LO. A common-gate cascode with its gate on vdd sits between each upper pair and the tank. The third harmonic of opposite rotation that a limited LO would put on the image can then only come from the LO buffer, which is a degenerated, unlimited pair.
 
 ## Results
 
-All figures are from the schematic with the kit's corner models, estimated wire loads and junction areas, from the whole `signoff run signoff/modulator.toml` of this revision (benches tx, cmfb and startup). No block is drawn yet.
+The figures below come from one `.ci/run` of a clean clone of this revision (the whole `signoff run` of both configurations). mix2, the second-stage core, is drawn and simulated extracted in every bench, and the other blocks are schematics with estimated wire loads.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Purity, wanted over strongest line 2.3 to 2.5 GHz (dB) | >= 20 | 30.7 | 29.5 | 28.7 | 30.2 |
-| Wanted sideband (dBm) | >= -12 | -19.8 | -25.2 | -17.1 | -15.5 |
-| Image rejection (dBc) | >= 25 (28 at tt) | 30.7 | 29.5 | 28.7 | 30.2 |
-| Carrier at 2.4 GHz (dBc) | <= -25 (-30 at tt) | -97.1 | -99.1 | -103.5 | -96.3 |
-| Counter-intermodulation at 2 fLO - 3 fBB (dBc) | <= -40 | -42.9 | -43.8 | -40.2 | -42.1 |
-| Output at 1.2 GHz (dBm) | <= -47 | -158 | -168 | -155 | -153 |
-| Supply current (mA) | <= 30 at tt | 28.3 | 25.2 | 15.9 | 28.6 |
-| Common-mode loop phase margin, worst of four (deg) | >= 60 | 66.5 | 69.7 | 65.4 | 63.3 |
+| Purity, wanted over strongest line 2.3 to 2.5 GHz (dB) | >= 20 | 37.4 | 35.5 | 36.9 | 40.1 |
+| Wanted sideband (dBm) | >= -12 | -18.7 | -24.1 | -16.4 | -15.7 |
+| Image rejection (dBc) | >= 25 (28 at tt) | 37.4 | 35.5 | 36.9 | 40.1 |
+| Carrier at 2.4 GHz (dBc) | <= -25 (-30 at tt) | -47.9 | -43.0 | -49.8 | -52.1 |
+| Counter-intermodulation at 2 fLO - 3 fBB (dBc) | <= -40 | -42.9 | -43.2 | -41.5 | -42.8 |
+| Output at 1.2 GHz (dBm) | <= -47 | -84.4 | -83.3 | -82.8 | -86.4 |
+| Supply current (mA) | <= 30 at tt | 20.8 | 16.5 | 23.4 | 27.7 |
+| IF at one mix2 upper gate (mV, project row) | >= 50 | 44.5 | 30.3 | 50.2 | 54.5 |
+| Common-mode loop phase margin, worst of five loops at three baseband levels (deg) | >= 60 | 69.0 | 69.5 | 63.6 | 63.8 |
+| Start-up settling, worse of the 10 ns and 100 us ramps (us) | <= 5 | 0.13 | 0.19 | 0.40 | 0.08 |
+| Drawn core alone, sideband into 100 ohm at the modulator's ss_hot drive (dBm) | >= -12 | -21.9 | -23.6 | -20.1 | -20.6 |
+| Smallest saturation margin of any mix2 device over the sampled period (mV, no row) | | 40.5 | 37.4 | 33.8 | 46.4 |
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 28.5 dBc (limit 25) and the worst carrier is -28.9 dBc (limit -25). The bias settles within 0.41 us of the supply's end at worst (ss_cold, 10 ns ramp; limit 5 us). The sideband misses its limit at every corner and stands in `signoff/pending` with the IF level that limits it. Design figures that no row holds, at tt: the load current at the wanted line is 0.034 of mix2's DC current, and the IF at one mix2 upper gate is 31 mV (tx). The second stage alone gives +0.2 dB against the square-law prediction from its own gm and current (mix2_block).
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 34.6 dBc (limit 25, stretch 35) and the worst carrier is -31.2 dBc (limit -25). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after two recorded attempts, and the IF row misses at tt and ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. At tt the load current at the wanted line is 0.11 of mix2's DC current, against 0.034 in the first cut. Both planted faults are caught: the disabled start-up device fails startup at ss_cold, and a Via2 that slipped out of its loop in layout/mix2.py fails LVS.
+
+![mix2 drawn in common centroid](doc/mix2_layout.png)
+
+The picture is drawn by `make layout-png` (layout/png.py) from the GDS that layout/mix2.py writes. The tails sit in the four lower rows, the upper quads in the two middle rows and the cascodes in the two upper rows, each class turned by 180 degrees about its own middle. The I cell's nets run on the left side and the Q cell's on the right.
 
 ## Sign-off
 
@@ -47,22 +55,33 @@ The test command is
 make test
 ```
 
-which runs the measurement code's tests and then `signoff run` on each configuration in `signoff/`. `make sim` prints the tx figures at tt, and `make startup`, `make cmfb` and `make mix2-block` run the other benches at tt. `.ci/run` installs what these use (pinned Python packages in `build/venv`, and make, patch and ngspice from Debian where they are missing) and then runs `make test`.
+which runs the measurement code's tests, draws mix2 (`make layout`), and then runs `signoff run` on each configuration in `signoff/`: `modulator.toml` (kind models, every row of the specification) and `mix2.toml` (kind analog, the drawn core's DRC, LVS, extraction and its own row). `.ci/run` installs what these use (pinned Python packages in `build/venv`, and make, patch, ngspice and KLayout from Debian where they are missing) and then runs `make test`.
+
+| Target | What it runs |
+|---|---|
+| `make sim` | tx at tt, figures printed |
+| `make startup`, `make cmfb` | the start-up and loop-gain benches at tt |
+| `make bias`, `make lobuf`, `make bbgm`, `make mix1`, `make mix2-block` | each block's own bench at tt |
+| `make layout`, `make layout-png` | the drawn core into `build/gds/mix2.gds`, and its picture into `doc/` |
+| `make crossings` | every block bench once at four crossings outside the corners, into the crossings document (outside CI) |
+| `make mismatch300` | tx at 300 fixed-seed mismatch samples, worst image and carrier into the design notes (outside CI) |
 
 The project needs:
 - signoff (installed on the sign-off machine),
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
+- KLayout with the kit's PCells,
 - Python 3 with the packages in `requirements.txt`.
 
-A tx run takes 41 s on one thread (`make sim`). The whole CI run, from a clean clone with an empty HOME, took 4.2 to 6.0 minutes in three runs on 8 cores (up to 40 CPU minutes).
+A tx run takes about 2 minutes on one thread. The whole CI run of this revision, from a clean clone with an empty HOME, took 49.6 minutes on 8 cores (330 CPU minutes), before the tx and mix2_block benches were cut to one settling period, which a comparison at tt showed moves no figure by more than 0.01 dB. That is above the 30 minutes that CI aims at.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `design/` | one subcircuit a block, `modulator.spice` wiring them, and the lumped coil model |
-| `benches/` | ngspice testbenches: tx, startup, cmfb, mix2_block |
-| `tools/` | sideband extraction (`spectrum.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), second-stage check (`mix2_block.py`) |
+| `layout/` | the klayout.db script that draws mix2 in common centroid, and the script that draws its picture |
+| `benches/` | ngspice testbenches: tx, startup, cmfb, the block benches, the threshold probes they share, and the crossings configuration |
+| `tools/` | sideband extraction (`spectrum.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the block benches' figures, and the crossings and mismatch reports |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | design review and design notes |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `doc/` | design review, design notes, crossings and the layout picture |

@@ -44,7 +44,7 @@ All figures are in dBm against -12 dBm at every corner.
 
 - **The lobuf tails ran 20% low at ss_cold.** The mirror's diode sat at 0.49 V against 0.26 V on the tails. A cascode-like device holds the reference drain at the tails' Vds, and the tails copy within 3% at every corner.
 - **PMOS sources of 120/0.3 um left HD3 at -48 dBc at ss_hot,** because their Vdsat was 0.29 V. They are 150/0.2 um.
-- **A 102 um pair neared triode at the current crest.** It is 140 um with the sources lowered, and HD3 is -52.8 to -58.8 dBc over the corners (lobuf bench).
+- **A 102 um pair neared triode at the current crest.** It is 140 um with the sources lowered, and HD3 is -53.0 to -59.7 dBc over the corners (lobuf bench, with the drawn core's gate wiring in its load).
 - **ib_lo and ib_bb fell to 0.57 of tt at ss_cold** on the constant-gm line alone. Three quarters now come from a Vgs-over-rppd threshold reference, and both stay within 0.93 to 1.08 of tt at the corners (bias bench).
 - **A planted fault looked uncaught in a scratch copy.** ngspice had read the nested .include files from the original tree, because one file was included from there first. Every include of a patched copy must come from the copy.
 - **A failed ngspice run left the old result in place,** and the post script read it. Scratch runs clear their folder and check the log for errors.
