@@ -7,7 +7,7 @@ BLOCK_BENCHES := bias lobuf bbgm mix1 mix2-block
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim startup cmfb $(BLOCK_BENCHES) blocks layout layout-png pytest signoff test mismatch300 crossings clean
+.PHONY: all sim startup cmfb $(BLOCK_BENCHES) blocks logic flow layout layout-png pytest signoff test mismatch300 crossings clean
 
 all: test
 
@@ -28,6 +28,13 @@ mix2-block:
 	$(SIGNOFF) sim $(CONFIG) mix2_block --corner tt
 
 blocks: $(BLOCK_BENCHES)
+
+# GFSK generator: Icarus benches, then the OpenROAD flow
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt
+
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
 # Longer runs outside CI, whose results are committed
 mismatch300:
