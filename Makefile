@@ -7,7 +7,7 @@ BLOCK_BENCHES := bias lobuf bbgm mix1 mix2-block
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim startup cmfb $(BLOCK_BENCHES) blocks layout layout-png pytest signoff test mismatch300 crossings clean
+.PHONY: all sim startup cmfb model $(BLOCK_BENCHES) blocks layout layout-png pytest signoff test mismatch300 crossings clean
 
 all: test
 
@@ -20,6 +20,10 @@ startup:
 
 cmfb:
 	$(SIGNOFF) sim $(CONFIG) cmfb --corner tt
+
+# The model fits its blocks, runs tx and the GFSK record, so it needs the drawn core
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
 bias lobuf bbgm mix1:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt

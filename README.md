@@ -37,7 +37,21 @@ The figures below come from one `.ci/run` of a clean clone of this revision (the
 | Drawn core alone, sideband into 100 ohm at the modulator's ss_hot drive (dBm) | >= -12 | -21.9 | -23.6 | -20.1 | -20.6 |
 | Smallest saturation margin of any mix2 device over the sampled period (mV, no row) | | 40.5 | 37.4 | 33.8 | 46.4 |
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 34.6 dBc (limit 25, stretch 35) and the worst carrier is -31.2 dBc (limit -25). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after two recorded attempts, and the IF row misses at tt and ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. At tt the load current at the wanted line is 0.11 of mix2's DC current, against 0.034 in the first cut. Both planted faults are caught: the disabled start-up device fails startup at ss_cold, and a Via2 that slipped out of its loop in layout/mix2.py fails LVS.
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 34.6 dBc (limit 25, stretch 35) and the worst carrier is -31.2 dBc (limit -25). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after two recorded attempts, and the IF row misses at tt and ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. At tt the load current at the wanted line is 0.11 of mix2's DC current, against 0.034 in the first cut. The planted faults of this revision are caught: the disabled start-up device fails startup at ss_cold, and a Via2 that slipped out of its loop in layout/mix2.py fails LVS.
+
+The real-number model (see the model note in `doc/`) is fitted at each corner from three block runs and compared with a transistor tx run of the same corner inside the `model` bench. The figures below come from `signoff sim signoff/modulator.toml model` at each corner, with the drawn core extracted and a scratch stand-in for the GFSK generator, which had not landed.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Model sideband against the transistors (dB) | <= 1 | 0.03 | 0.02 | 0.03 | 0.03 |
+| Wanted sideband, model and transistors (dBm) | | -18.70, -18.73 | -24.08, -24.10 | -16.34, -16.37 | -15.69, -15.72 |
+| Image rejection, model and transistors (dBc) | | 39.0, 37.5 | 37.6, 35.5 | 38.1, 36.9 | 41.2, 40.1 |
+| Counter-intermodulation, model and transistors (dBc) | | -43.2, -42.9 | -44.3, -43.2 | -42.4, -41.5 | -42.5, -42.8 |
+| GFSK record, 100 kHz at 550 kHz (dBc, model) | <= -20 | -23.6 | -23.6 | -23.6 | -23.6 |
+| GFSK record, two channels off (dBm, model) | <= -20 | -88.2 | -93.6 | -85.9 | -85.2 |
+| GFSK record, three to seven channels off (dBm, model) | <= -40 | -91.3 | -96.6 | -88.9 | -88.3 |
+
+The third planted circuit fault, mix1's Q IF pair crossed where it enters mix2_in in the top cell, leaves the block fits unchanged and fails the model's agreement by 35.0 dB at tt (scratch copy with the patch applied).
 
 ![mix2 drawn in common centroid](doc/mix2_layout.png)
 
@@ -55,12 +69,13 @@ The test command is
 make test
 ```
 
-which runs the measurement code's tests, draws mix2 (`make layout`), and then runs `signoff run` on each configuration in `signoff/`: `modulator.toml` (kind models, every row of the specification) and `mix2.toml` (kind analog, the drawn core's DRC, LVS, extraction and its own row). `.ci/run` installs what these use (pinned Python packages in `build/venv`, and make, patch, ngspice and KLayout from Debian where they are missing) and then runs `make test`.
+which runs the measurement code's tests, draws mix2 (`make layout`), and then runs `signoff run` on each configuration in `signoff/`: `modulator.toml` (kind models, every row of the specification) and `mix2.toml` (kind analog, the drawn core's DRC, LVS, extraction and its own row). `.ci/run` installs what these use (pinned Python packages in `build/venv`, and make, patch, ngspice, KLayout and Icarus Verilog from Debian where they are missing) and then runs `make test`.
 
 | Target | What it runs |
 |---|---|
 | `make sim` | tx at tt, figures printed |
 | `make startup`, `make cmfb` | the start-up and loop-gain benches at tt |
+| `make model` | the model bench at tt: block runs, fit, a transistor tx run and the GFSK record |
 | `make bias`, `make lobuf`, `make bbgm`, `make mix1`, `make mix2-block` | each block's own bench at tt |
 | `make layout`, `make layout-png` | the drawn core into `build/gds/mix2.gds`, and its picture into `doc/` |
 | `make crossings` | every block bench once at four crossings outside the corners, into the crossings document (outside CI) |
@@ -70,9 +85,10 @@ The project needs:
 - signoff (installed on the sign-off machine),
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
 - KLayout with the kit's PCells,
+- Icarus Verilog for the model (tested with version 13, `iverilog -g2012`),
 - Python 3 with the packages in `requirements.txt`.
 
-A tx run takes about 2 minutes on one thread. The whole CI run of this revision, from a clean clone with an empty HOME, took 49.6 minutes on 8 cores (330 CPU minutes), before the tx and mix2_block benches were cut to one settling period, which a comparison at tt showed moves no figure by more than 0.01 dB. That is above the 30 minutes that CI aims at.
+A tx run takes about 2 minutes on one thread. The whole CI run of this revision, from a clean clone with an empty HOME, took 49.6 minutes on 8 cores (330 CPU minutes), before the tx and mix2_block benches were cut to one settling period, which a comparison at tt showed moves no figure by more than 0.01 dB. That is above the 30 minutes that CI aims at. The model bench adds 450 to 510 CPU seconds at each corner, of which its own tx run takes about half, and its planted fault reruns it at every corner.
 
 ## Layout of the repository
 
@@ -80,8 +96,9 @@ A tx run takes about 2 minutes on one thread. The whole CI run of this revision,
 |---|---|
 | `design/` | one subcircuit a block, `modulator.spice` wiring them, and the lumped coil model |
 | `layout/` | the klayout.db script that draws mix2 in common centroid, and the script that draws its picture |
-| `benches/` | ngspice testbenches: tx, startup, cmfb, the block benches, the threshold probes they share, and the crossings configuration |
-| `tools/` | sideband extraction (`spectrum.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the block benches' figures, and the crossings and mismatch reports |
+| `model/` | the real-number complex-envelope model of the modulator and its tone and GFSK testbenches |
+| `benches/` | ngspice testbenches: tx, startup, cmfb, the block benches, the model's lobuf and mixing-stage runs, the threshold probes they share, and the crossings configuration |
+| `tools/` | sideband extraction (`spectrum.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the model bench and its fits (`model.py`, `model_fit.py`), the GFSK mask figures (`mask.py`), the block benches' figures, and the crossings and mismatch reports |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `doc/` | design review, design notes, crossings and the layout picture |
+| `doc/` | design review, design notes, the model note, crossings and the layout picture |
