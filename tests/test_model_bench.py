@@ -68,3 +68,11 @@ def test_outside_signoff_exits_non_zero(monkeypatch):
 def test_failed_simulation_fails(tmp_path):
     with pytest.raises(model.BenchError):
         model.simulate(tmp_path, "broken", "broken deck\nr1 a 0\n.control\nrun\n.endc\n.end\n")
+
+
+def test_missing_generator_stops_before_any_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model.main(["--generator", str(tmp_path / "gfsk_tx.sv")]) == 1
+    assert not list(tmp_path.glob("*.sp"))

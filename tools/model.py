@@ -322,6 +322,9 @@ def main(argv=None):
         if not shutil.which(tool):
             print(f"model: {tool} is not on PATH", file=sys.stderr)
             return 2
+    if not arguments.generator.is_file():
+        print(f"model: the GFSK generator {arguments.generator} is missing", file=sys.stderr)
+        return 1
 
     tx_run = None
     try:
