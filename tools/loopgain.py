@@ -10,9 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+from decks import DeckError as LoopError, corner_parameters, logical_lines, subcircuit_span, top_cell
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "cmfb.sp"
-TOP = ROOT / "design" / "modulator.spice"
 
 # Each loop is broken where its amplifier's output net reaches the gates of the devices it controls
 LOOPS = [("bbgm", "cmfb_i"), ("bbgm", "cmfb_q"), ("mix1", "cmfb_i"), ("mix1", "cmfb_q"), ("lobuf", "cmfb")]
@@ -21,31 +22,6 @@ LOOPS = [("bbgm", "cmfb_i"), ("bbgm", "cmfb_q"), ("mix1", "cmfb_i"), ("mix1", "c
 CONDITIONS = [("rest", 0.0), ("crest", 0.1), ("trough", -0.1)]
 INSTANCE = {"bbgm": "xdut.xbbgm", "mix1": "xdut.xmix1", "lobuf": "xdut.xlobuf"}
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos$", re.I)
-
-
-class LoopError(Exception):
-    pass
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
-def subcircuit_span(lines, name):
-    start = next((index for index, line in enumerate(lines)
-                  if re.match(rf"\.subckt\s+{re.escape(name)}\s", line, re.I)), None)
-    if start is None:
-        raise LoopError(f"the netlist has no .subckt {name}")
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise LoopError(f".subckt {name} has no .ends")
-    return start, end
 
 
 def break_loop(text, cell, net):
@@ -63,12 +39,6 @@ def break_loop(text, cell, net):
         raise LoopError(f"no MOS gate in {cell} is on the net {net}")
     lines[end:end] = [f"vtian_{net} {net} {net}_tian dc 0 ac 0", f"itian_{net} 0 {net}_tian dc 0 ac 0"]
     return "\n".join(lines)
-
-
-def top_cell(path=TOP):
-    lines = logical_lines(path.read_text())
-    start, end = subcircuit_span(lines, "modulator")
-    return "\n".join(lines[start:end + 1])
 
 
 def bench_circuit(path=BENCH, offset=0.0):
@@ -121,7 +91,7 @@ def deck(netlist, header, condition="rest", offset=0.0):
         ]
     return "\n".join([f"* common-mode loops at {os.environ.get('SIGNOFF_CORNER', 'hand run')}, baseband {condition}",
                       f'.include "{header}"', text, top_cell(), bench_circuit(offset=offset),
-                      ".control", *control, ".endc", ".end", ""])
+                      corner_parameters(header), ".control", *control, ".endc", ".end", ""])
 
 
 def read_complex(path, columns):

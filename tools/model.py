@@ -12,13 +12,13 @@ from pathlib import Path
 import numpy as np
 
 import mask
+from decks import DeckError as BenchError, corner_parameters, logical_lines, top_cell
 import model_fit
 import spectrum
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
-TOP = ROOT / "design" / "modulator.spice"
 GENERATOR = ROOT / "rtl" / "gfsk_tx.sv"
 
 PERIOD_NS = 1e9 / spectrum.BASEBAND_HZ
@@ -46,21 +46,7 @@ DESIGN_FIGURES = ("sideband_dbm", "irr_db", "carrier_dbc", "cim3_dbc", "lo_dbm")
 CPU_SECONDS = {}
 
 
-class BenchError(Exception):
-    pass
-
-
 # DECKS
-def logical_lines(text):
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def circuit(path, parameters=None):
     """A deck's circuit without its title, includes, control section or .end, with the given .param values set."""
     text = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", path.read_text())
@@ -91,17 +77,6 @@ def deck_parameter(path, name):
         raise BenchError(f"{path.name} sets {name} to {match[1]}, which is not a number") from None
 
 
-def top_cell(path=TOP):
-    lines = logical_lines(path.read_text())
-    start = next((index for index, line in enumerate(lines) if re.match(r"\.subckt\s+modulator\s", line, re.I)), None)
-    if start is None:
-        raise BenchError(f"{path.name} has no .subckt modulator")
-    end = next((index for index in range(start, len(lines)) if re.match(r"\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise BenchError(f"{path.name} has no .ends for the modulator")
-    return "\n".join(lines[start:end + 1])
-
-
 def writes(name, columns):
     lets = [f"let {column} = v({column})" for column in columns]
     return lets + [f"wrdata {name}.dat {' '.join(columns)}"]
@@ -109,14 +84,6 @@ def writes(name, columns):
 
 def control(lines):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end", ""]
-
-
-def corner_parameters(header):
-    """The header's .param lines, which must come after a bench's own (.param vdd=1.2) to hold the corner."""
-    lines = [line for line in logical_lines(Path(header).read_text()) if re.match(r"\s*\.param\b", line, re.I)]
-    if not any(re.search(r"\bvdd\s*=", line) for line in lines):
-        raise BenchError(f"{header} sets no vdd")
-    return "\n".join(lines)
 
 
 def assemble(title, header, netlist, *parts, commands):
