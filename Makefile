@@ -7,7 +7,7 @@ BLOCK_BENCHES := bias lobuf bbgm mix1 mix2-block
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim startup cmfb $(BLOCK_BENCHES) blocks layout layout-png pytest signoff test mismatch300 crossings clean
+.PHONY: all sim startup cmfb $(BLOCK_BENCHES) blocks square-law layout layout-png pytest signoff test mismatch300 crossings datasheet clean
 
 all: test
 
@@ -29,6 +29,10 @@ mix2-block:
 
 blocks: $(BLOCK_BENCHES)
 
+# The kit's square law at the design's lengths, for the datasheet
+square-law:
+	$(SIGNOFF) sim $(CONFIG) square_law --corner tt
+
 # Longer runs outside CI, whose results are committed
 mismatch300:
 	$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 300
@@ -36,6 +40,14 @@ mismatch300:
 
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# Datasheet plots from a finished signoff run, into doc/. RUN_TREE names another clone that holds the run,
+# and LEAVE_OUT=gfsk leaves that plot out until the model bench has written its spectrum.
+RUN_TREE ?= .
+LEAVE_OUT ?=
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --tree $(RUN_TREE) $(addprefix --leave-out ,$(LEAVE_OUT))
 
 # The drawn second-stage core; the PNG for the documents is committed, the GDS is not
 layout:

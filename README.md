@@ -63,6 +63,8 @@ which runs the measurement code's tests, draws mix2 (`make layout`), and then ru
 | `make startup`, `make cmfb` | the start-up and loop-gain benches at tt |
 | `make bias`, `make lobuf`, `make bbgm`, `make mix1`, `make mix2-block` | each block's own bench at tt |
 | `make layout`, `make layout-png` | the drawn core into `build/gds/mix2.gds`, and its picture into `doc/` |
+| `make square-law` | the kit's square law and velocity-saturation term at the design's lengths, at tt |
+| `make datasheet` | the datasheet's plots into `doc/` from a finished `signoff run` (`LEAVE_OUT=gfsk` until the model bench exists) |
 | `make crossings` | every block bench once at four crossings outside the corners, into the crossings document (outside CI) |
 | `make mismatch300` | tx at 300 fixed-seed mismatch samples, worst image and carrier into the design notes (outside CI) |
 
@@ -80,8 +82,8 @@ A tx run takes about 2 minutes on one thread. The whole CI run of this revision,
 |---|---|
 | `design/` | one subcircuit a block, `modulator.spice` wiring them, and the lumped coil model |
 | `layout/` | the klayout.db script that draws mix2 in common centroid, and the script that draws its picture |
-| `benches/` | ngspice testbenches: tx, startup, cmfb, the block benches, the threshold probes they share, and the crossings configuration |
-| `tools/` | sideband extraction (`spectrum.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the block benches' figures, and the crossings and mismatch reports |
+| `benches/` | ngspice testbenches: tx, startup, cmfb, the block benches, the threshold probes they share, the crossings configuration, and the square-law sweep of the kit's device |
+| `tools/` | sideband extraction (`spectrum.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the block benches' figures, the crossings and mismatch reports, the square-law fit (`square_law.py`) and the datasheet plots (`datasheet.py`) |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `doc/` | design review, design notes, crossings and the layout picture |
+| `doc/` | datasheet and its plots, design review, design notes, crossings and the layout picture |

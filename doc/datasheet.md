@@ -1,0 +1,132 @@
+# Two-step quadrature modulator datasheet
+
+The IP is a filterless double-quadrature upconversion modulator for a 2.4 GHz Bluetooth transmitter on IHP SG13G2. It takes an I/Q baseband and a sinusoidal quadrature LO at 1.2 GHz, and delivers a single sideband at 2 fLO + fBB into the 100 ohm differential input of a power amplifier. The LO serves two cascaded square-law stages. mix1 makes a quadrature IF at fLO + fBB, mix2 multiplies it by the LO again, and the image at 2 fLO - fBB cancels without an IF or RF filter. There is no trim.
+
+The modulator is built from sg13_lv MOS devices on a 1.2 V supply. Bias, start-up and every common-mode loop are inside. The coils of the output tank are lumped models (Q 8 at 2.4 GHz) and sit outside the drawn core.
+
+## Pins
+
+| Pin | Direction | Function | DC level | Signal level |
+|---|---|---|---|---|
+| vdd | supply | supply of every block | 1.2 V (1.08 to 1.32 V) | |
+| vss | supply | ground | 0 V | |
+| lo_ip, lo_in | input | LO, I pair | none, AC coupled inside | 0.3 V peak differential at 1.2 GHz |
+| lo_qp, lo_qn | input | LO, Q pair, lagging I by 90 degrees | none, AC coupled inside | 0.3 V peak differential at 1.2 GHz |
+| bb_ip, bb_in | input | baseband, I pair | 0.80 V common mode, DC coupled | 200 mV peak differential |
+| bb_qp, bb_qn | input | baseband, Q pair, lagging I by 90 degrees | 0.80 V common mode, DC coupled | 200 mV peak differential |
+| out_p, out_n | output | RF to the PA input | set by the load, AC coupled inside | -18.7 dBm into 100 ohm at tt (52 mV peak differential) |
+
+With Q lagging I on both the LO and the baseband, the wanted line is the upper sideband. Swapping the two pins of either Q pair moves it to 2 fLO - fBB.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V, 1.2 V typical |
+| Temperature | -40 to 85 C |
+| LO | 1.2 GHz sinusoid, 0.15 V peak open circuit on each pin from 50 ohm, I and Q in quadrature |
+| Baseband | 0.80 V common mode, 0.1 V peak on each pin from 50 ohm, I and Q in quadrature, 18.75 MHz tone for every row |
+| Load | 100 ohm differential, 50 ohm from each output to ground |
+
+The LO must stay near-sinusoidal. A limited quadrature LO carries a third harmonic of opposite rotation, which each stage puts on the image only about 10 dB down. The baseband common mode feeds bbgm's input pairs directly and must stay near 0.80 V.
+
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The slow corners use wcs passives and the fast one bcs.
+
+## Results
+
+Every figure in this section comes from one `.ci/run` of a clean clone of commit 0b02686 (the CI run), which ran `signoff run` on both configurations. In every bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The spec rows on the model, the GFSK generator and its flow have no figures yet, because those parts are still being built.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt, wanted over strongest line 2.3 to 2.5 GHz (dB) | >= 20 at tt | 37.5 | | | | extracted core | CI run, tx | met |
+| function (dB) | >= 20 | 37.5 | 35.5 | 36.9 | 40.1 | extracted core | CI run, tx | met |
+| sideband, wanted line into 100 ohm (dBm) | >= -12 | -18.7 | -24.1 | -16.4 | -15.7 | extracted core | CI run, tx | missed, open |
+| irr_typ, image rejection (dBc) | >= 28 at tt | 37.5 | | | | extracted core | CI run, tx | met |
+| irr, image rejection (dBc) | >= 25 | 37.5 | 35.5 | 36.9 | 40.1 | extracted core | CI run, tx | met |
+| irr_mismatch, worst of 30 samples at tt (dBc) | >= 25 | 34.6 (sample 10) | | | | extracted core | CI run, tx | met |
+| carrier_typ, carrier at 2.4 GHz (dBc) | <= -30 at tt | -47.9 | | | | extracted core | CI run, tx | met |
+| carrier (dBc) | <= -25 | -47.9 | -43.0 | -49.8 | -52.1 | extracted core | CI run, tx | met |
+| carrier_mismatch, worst of 30 samples at tt (dBc) | <= -25 | -31.2 (sample 30) | | | | extracted core | CI run, tx | met |
+| cim3, counter-intermodulation at 2 fLO - 3 fBB (dBc) | <= -40 | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run, tx | met |
+| lo_feedthrough, output at 1.2 GHz (dBm) | <= -47 | -84.4 | -83.3 | -82.8 | -86.3 | extracted core | CI run, tx | met |
+| supply_current (mA) | <= 30 at tt | 20.8 | 16.5 | 23.4 | 27.7 | extracted core | CI run, tx | met (tt judged) |
+| model_agreement, model sideband against transistors (dB) | <= 1 | | | | | model | model bench | not built |
+| irr_mismatch_stretch (dBc) | >= 35 | 34.6 (sample 10) | | | | extracted core | CI run, tx | stretch, missed |
+| cim3_stretch (dBc) | <= -50 | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run, tx | stretch, missed |
+| startup, settling after the worse of a 10 ns and a 100 us ramp (us) | <= 5 | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run, startup | met |
+| cmfb_stability, worst phase margin of the five loops (deg) | >= 60 | 69.0 | 69.5 | 63.6 | 63.8 | extracted core | CI run, cmfb | met |
+| gfsk_550k, GFSK record at 550 kHz (dBc) | <= -20 | | | | | model | model bench | stretch, not built |
+| gfsk_2ch, GFSK record two channels off (dBm) | <= -20 | | | | | model | model bench | stretch, not built |
+| gfsk_3ch, GFSK record three or more channels off (dBm) | <= -40 | | | | | model | model bench | stretch, not built |
+| logic_bench, generator bench failures | <= 0 | | | | | RTL | logic bench | not built |
+| logic_reset, generator outputs unknown after reset | <= 0 | | | | | RTL | logic bench | not built |
+| flow_setup, worst setup slack (ns) | >= 0 | | | | | routed generator | flow | not built |
+| flow_hold, worst hold slack (ns) | >= 0 | | | | | routed generator | flow | not built |
+| flow_violations, routed generator | <= 0 | | | | | routed generator | flow | not built |
+| if_gate_level, IF at one mix2 upper gate (mV, project row) | >= 50 | 44.5 | 30.3 | 50.2 | 54.5 | extracted core | CI run, tx | missed at tt and ss_hot, open |
+| mix2 sideband, drawn core alone at the modulator's ss_hot drive (dBm) | >= -12 | -21.9 | -23.6 | -20.1 | -20.6 | mix2 extracted | CI run, mix2_block | missed, open |
+
+The supply current is judged at tt only, and the other corners are printed for the record. The startup figures are for the 10 ns ramp, and the 100 us ramp settled with the supply at every corner. The sideband and the IF row stand in `signoff/pending` with their two recorded attempts, and the design notes give the reasons (section Sideband attempts).
+
+The smallest saturation margin of any mix2 device over the sampled period is 40.7 mV at tt, 37.6 mV at ss_hot, 33.7 mV at ss_cold and 46.5 mV at ff_cold (CI run, tx, extracted core). It has no row.
+
+### Output spectrum
+
+![Output spectrum at tt](datasheet_spectrum.png)
+
+The spectrum is drawn by `make datasheet` (tools/datasheet.py) from the tx run at tt of the CI run, with mix2 extracted. Each stem is one bin of the coherent baseband period, 18.75 MHz apart, and the tool checks that its data gives the figures that the run printed. The IF cubic at 2456.25 MHz is -55.2 dBc and is the strongest unmarked line.
+
+### Corners
+
+![Sideband and image rejection over the corners](datasheet_corners.png)
+
+Drawn by `make datasheet` from the tx runs of the CI run at the four corners (values.csv), with mix2 extracted. The image holds 35.5 dBc or more at every corner, while the sideband follows the mobility of both stages and misses its row at every corner.
+
+### Mismatch
+
+![Image rejection and carrier over 30 mismatch samples](datasheet_mismatch.png)
+
+Drawn by `make datasheet` from the 30 fixed-seed mismatch samples of tx at tt in the CI run, with mix2 extracted. The dotted line is tt without mismatch. The worst image sample misses the 35 dBc stretch row by 0.4 dB, and the worst carrier sample has 6.2 dB of margin.
+
+### GFSK record against the in-band mask
+
+This plot is not drawn yet. The model bench will write a two-column spectrum (offset in Hz, dBm in 100 kHz) to `build/signoff/modulator/spec/model/tt/gfsk_spectrum.dat`, from which `make datasheet` draws it against the mask of -20 dBc at 550 kHz, -20 dBm two channels off and -40 dBm three or more off. Until then `make datasheet LEAVE_OUT=gfsk` draws the other three plots, and without that option the target fails on the missing file.
+
+### Drawn core
+
+![mix2 drawn in common centroid](mix2_layout.png)
+
+The picture is drawn by `make layout-png` (layout/png.py) from the GDS that layout/mix2.py writes. mix2 holds both cells and their cascodes (16 devices) in 84.5 by 207.3 um. In the CI run it has no DRC violation, matches its schematic in LVS (16 devices and 16 ports), and extracts to 951 fF of wiring capacitance.
+
+## Supply, threshold and overdrive
+
+Equation 29 of the reference thesis ("A 1-V 2.4-GHz CMOS Transmitter with Improved Two-Step Architecture", Section 3.2) writes the drain current with velocity saturation and mobility degradation as Id = K (Vgs - Vt)^2 / (1 + theta (Vgs - Vt)). Equation 30 carries the term into a quarter-square stage, whose conversion falls from K to K - 3 K' C at the gate overdrive C, with K' = theta K. Both mixing stages here rely on the square law, so we keep C small and spend the supply on stacking and swing instead.
+
+We measured the kit's term with the square_law bench (`make square-law`). It sweeps a bare sg13_lv_nmos of W = 10 um (5 um fingers) at each length that the multipliers use, with Vds held at 0.8 V. tools/square_law.py fits K, Vt and theta by least squares in relative error over 0.3 V of Vgs, starting where sqrt(Id) is steepest. Below that point the devices are in moderate inversion, where the current rises faster than a square law and the form does not apply.
+
+| Length | Devices | K at W = 10 um (mA/V^2) | Vt (V) | theta (1/V) | theta at -40 and 85 C (1/V) | Window starts at Vgs - Vt | Worst fit error |
+|---|---|---|---|---|---|---|---|
+| 0.13 um | mix2 tails and upper quads | 12.7 | 0.461 | 0.80 | 0.81 and 0.76 | 0.31 V | 0.29% |
+| 0.3 um | mix1 quads | 6.42 | 0.319 | 0.51 | 0.65 and 0.43 | 0.33 V | 0.21% |
+| 0.5 um | mix2 cascodes | 3.96 | 0.279 | 0.37 | 0.53 and 0.29 | 0.36 V | 0.16% |
+
+These come from `make square-law`, the square_law bench at tt (27 C, with its own sweeps at -40 and 85 C), on the kit's device model alone. Over the four corners theta is 0.76 to 0.92 /V at 0.13 um, 0.45 to 0.74 /V at 0.3 um and 0.31 to 0.59 /V at 0.5 um (`signoff sim signoff/modulator.toml square_law --corner` ss_hot, ss_cold and ff_cold). It rises at cold with the mobility and falls with length, as the velocity part of the term predicts.
+
+| Length | Overdrive C | Current (1 + theta C)^-1 | Quad conversion (1 + theta C)^-3 | Vgs - Vt of the fit where 2 Id / gm = C |
+|---|---|---|---|---|
+| 0.13 um | 0.13 V, mix2 tails | 0.906 | 0.743 (-2.6 dB) | 3 mV |
+| 0.13 um | 0.15 V, mix2 uppers | 0.893 | 0.711 (-3.0 dB) | 34 mV |
+| 0.13 um | 0.4 V | 0.757 | 0.434 (-7.3 dB) | |
+| 0.3 um | 0.2 V, mix1 quads | 0.907 | 0.746 (-2.5 dB) | 142 mV |
+| 0.3 um | 0.4 V | 0.830 | 0.571 (-4.9 dB) | |
+| 0.5 um | 0.19 V, cascodes | 0.935 | 0.817 (-1.8 dB) | 135 mV |
+| 0.5 um | 0.4 V | 0.872 | 0.663 (-3.6 dB) | |
+
+The quad conversion is the exact small-signal form of K - 3 K' C for a quad at fixed K and C. The design's overdrives are 2 Id / gm values from the kit, which sit at or above the fit's Vgs - Vt (last column), so the losses quoted at C are upper bounds. mix2's square-root cells and the cascodes are not quads, and for them the quad column only shows the size of the term.
+
+- **Low overdrive keeps the term small.** At the design's C of 0.13 to 0.2 V the term costs at most 11% of drain current, against 17 to 24% at 0.4 V in the multiplier lengths, and a quad at 0.2 V loses 2.5 dB of conversion where it would lose 4.9 dB at 0.4 V. To first order the term only lowers a quad's gain (the 3 K' C of equation 30). Distortion enters at second order, through the quad's fourth-order term.
+- **Lower still would leave the square law from below.** The kit's curve only becomes concave near 0.3 V of overdrive, and on the bench's device the mix2 tails' bias (0.13 V of 2 Id / gm) sits 3 mV above the fitted threshold, in moderate inversion. For that reason the design is sized with 2 Id / gm from the kit rather than with Vgs - Vt, and the first cut's mix2 bench found the square-root-domain prediction within 0.2 dB on that basis (design notes, section First cut). mix1 sits higher (142 mV of fitted overdrive), and its own fourth-order term sets the CIM3 floor near -42.5 dBc (design notes, section First stage (revision 2)).
+- **The threshold sets the stack.** sg13_lv_nmos is the kit's 1.2 V core device. At the design's bias the bench's devices need only 0.41 to 0.50 V of Vgs at tt, before body effect. The cascode gates are tied to vdd, so their sources sit one cascode Vgs below the supply. The 0.5 um cascodes have the lowest threshold of the three lengths (0.18 V below the 0.13 um devices, the reverse short-channel effect), which keeps their sources near 0.55 V at ss_cold and leaves the upper quad and the tail about 0.25 V each.
+- **The supply buys stacking and swing, not overdrive.** 1.2 V is the core device's rating, so the headroom cannot grow, and we spend it on the cascode and the drain swing. At 1.08 V the mix2 stack holds the tail, the upper quad, the cascode and about 0.25 V of drain swing, and the smallest saturation margin over the sampled period is 33.7 mV at ss_cold (CI run, tx). mix1's quads, their shared tail and the PMOS sources of the IF loads fit at 1.08 V with about 50 mV to spare.
+
+The square_law bench is listed in signoff/modulator.toml without a row, so `signoff run` leaves it out and it costs CI no time. Its figures are printed by `make square-law` or by `signoff sim` at any corner.
