@@ -7,7 +7,7 @@ BLOCK_BENCHES := bias lobuf bbgm mix1 mix2-block
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim startup cmfb model $(BLOCK_BENCHES) blocks logic flow layout layout-png pytest signoff test mismatch300 crossings clean
+.PHONY: all sim startup cmfb model $(BLOCK_BENCHES) blocks logic flow square-law layout layout-png pytest signoff test mismatch300 crossings datasheet clean
 
 all: test
 
@@ -40,6 +40,10 @@ logic:
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
+# The kit's square law at the design's lengths, for the datasheet
+square-law:
+	$(SIGNOFF) sim $(CONFIG) square_law --corner tt
+
 # Longer runs outside CI, whose results are committed
 mismatch300:
 	$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 300
@@ -47,6 +51,14 @@ mismatch300:
 
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# Datasheet plots from a finished signoff run, into doc/. RUN_TREE names another clone that holds the run,
+# and LEAVE_OUT=gfsk leaves that plot out until the model bench has written its spectrum.
+RUN_TREE ?= .
+LEAVE_OUT ?=
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --tree $(RUN_TREE) $(addprefix --leave-out ,$(LEAVE_OUT))
 
 # The drawn second-stage core; the PNG for the documents is committed, the GDS is not
 layout:
