@@ -107,3 +107,17 @@ def test_silent_record_fails():
 def test_narrow_span_fails():
     with pytest.raises(mask.MaskError):
         mask.figures(line(0.0, -7.0), sample_hz=6e6)
+
+
+def test_resolution_spectrum_places_a_line_at_its_offset():
+    offsets, levels = mask.resolution_spectrum(line(-1.5e6, -20.0) + line(2.25e6, -40.0))
+    assert np.all(np.diff(offsets) > 0)
+    assert offsets[np.argmax(levels)] == pytest.approx(-1.5e6, abs=25e3)
+    assert np.max(levels) == pytest.approx(-20.0, abs=0.2)
+    assert levels[np.argmin(abs(offsets - 2.25e6))] == pytest.approx(-40.0, abs=0.2)
+    assert levels[np.argmin(abs(offsets - 1.5e6))] < -80
+
+
+def test_resolution_spectrum_refuses_a_short_record():
+    with pytest.raises(mask.MaskError):
+        mask.resolution_spectrum(line(1e6, -20.0)[:mask.SEGMENT])

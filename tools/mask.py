@@ -85,6 +85,16 @@ def figures(envelope, sample_hz=SAMPLE_HZ, segment=SEGMENT):
     }
 
 
+def resolution_spectrum(envelope, sample_hz=SAMPLE_HZ, segment=SEGMENT, spacing=25e3):
+    """(offset in Hz, dBm in 100 kHz centred there) of a complex envelope, at the given spacing across the span."""
+    frequency, spectral = density(envelope, sample_hz, segment)
+    half = NARROW_HZ / 2
+    edge = sample_hz / 2 - half - spacing
+    offsets = np.arange(-math.floor(edge / spacing), math.floor(edge / spacing) + 1) * spacing
+    levels = np.array([dbm(band_power(frequency, spectral, offset - half, offset + half)) for offset in offsets])
+    return offsets, levels
+
+
 def far_channels(sample_hz=SAMPLE_HZ):
     """Offsets in channels of the farthest channel that the span holds."""
     return int(math.floor((sample_hz / 2 - CHANNEL_HZ / 2) / CHANNEL_HZ + 1e-9))

@@ -267,8 +267,11 @@ def model_gfsk(folder, parameters, generator):
     try:
         whole = mask.figures(rf)
         half = mask.figures(rf[:expected // 2])
+        offsets, levels = mask.resolution_spectrum(rf)
     except mask.MaskError as error:
         raise BenchError(str(error)) from None
+    rows = [f"{offset:.0f} {level:.3f}" for offset, level in zip(offsets, levels)]
+    (folder / "gfsk_spectrum.dat").write_text("offset_hz dbm_per_100khz\n" + "\n".join(rows) + "\n")
     whole["mask_settling_db"] = max(abs(whole[name] - half[name]) for name in mask.FIGURES)
     return whole
 
