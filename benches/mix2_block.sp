@@ -72,13 +72,14 @@ rloadn out_n 0 50
 * THRESHOLD PROBES
 .include threshold_probes.inc
 
-.option method=gear reltol=1e-4
+* Trapezoidal steps of 1/64 of an LO period, as in tx
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * One baseband period settles the couplings, the second is sampled
-tran 6.5104e-12 106.67e-9 50e-9 6.5104e-12
+tran 13.0208e-12 106.67e-9 50e-9 13.0208e-12
 let out_p = v(out_p)
 let out_n = v(out_n)
 let idd = i(vtank)

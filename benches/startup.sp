@@ -24,7 +24,9 @@ rloadp out_p 0 50
 rloadn out_n 0 50
 
 .option method=gear reltol=1e-4
-.tran 10n {ramp_us*1u+20u} 0 10n uic
+* The maximum step is a thousandth of the ramp, but never under 10 ns. The slow ramp then takes about 1300
+* steps instead of 12000, and the fast ramp runs as before.
+.tran 10n {ramp_us*1u+20u} 0 {max(10n, ramp_us*1n)} uic
 
 .control
 set num_threads=1

@@ -41,14 +41,16 @@ rloadn out_n 0 50
 * THRESHOLD PROBES
 .include threshold_probes.inc
 
-.option method=gear reltol=1e-4
+* Trapezoidal steps of 1/64 of an LO period. Gear damps the 2.4 GHz output at that step and loses 0.25 dB
+* of sideband, so it needs steps of half the size and twice the CPU time for the same figures.
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * One baseband period settles the coupling networks, the second is sampled. A third period moved no
 * figure by more than 0.01 dB at tt.
-tran 6.5104e-12 106.67e-9 50e-9 6.5104e-12
+tran 13.0208e-12 106.67e-9 50e-9 13.0208e-12
 let rcoil = @r.xdut.xtank.xcoil_p.r1[resistance]
 let out_p = v(out_p)
 let out_n = v(out_n)

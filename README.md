@@ -72,7 +72,7 @@ The project needs:
 - KLayout with the kit's PCells,
 - Python 3 with the packages in `requirements.txt`.
 
-A tx run takes about 2 minutes on one thread. The whole CI run of this revision, from a clean clone with an empty HOME, took 49.6 minutes on 8 cores (330 CPU minutes), before the tx and mix2_block benches were cut to one settling period, which a comparison at tt showed moves no figure by more than 0.01 dB. That is above the 30 minutes that CI aims at.
+A tx run takes about 2.5 CPU minutes on one thread. The whole CI run of revision 2, from a clean clone with an empty HOME, took 49.6 minutes on 8 cores (330 CPU minutes), before the tx and mix2_block benches were cut to one settling period, which a comparison at tt showed moves no figure by more than 0.01 dB. Both benches now take trapezoidal steps of twice the length, and the slow start-up ramp takes steps of 100 ns. A `signoff run` of both configurations then took 101 CPU minutes, and the estimate for CI on 8 cores is about 15 minutes (design notes, Bench run time). CI itself has not been timed since.
 
 ## Layout of the repository
 

@@ -71,6 +71,59 @@ The 30-sample run of CI gives a worst image rejection of 34.6 dBc (sample 10) an
 The 300-sample run has not been made at this revision.
 <!-- make mismatch300: end -->
 
+## Bench run time
+
+A CI run of the previous revision spent 82% of its simulation time in tx (4 corners and 30 mismatch samples), 11% in the start-up bench and its planted fault, 5% in mix2_block and 2% in cmfb. We profiled tx at tt with ngspice's own statistics (scratch).
+
+- **Every tx step was set by the maximum step.** The run took 16393 steps of 6.51 ps and rejected none, with about three Newton iterations a step.
+- **The device models take 88% of the CPU time.** The matrix factor and solve take 7%. Of the 449 MOS instances, 320 are the fingers and dummies of the extracted mix2.
+- **Tolerances, solver and saved vectors barely matter.** A reltol of 1e-3 left the iterations and figures unchanged. KLU saved 2%, and saving only the 47 written vectors saved 1% of the CPU time and two thirds of the memory (all scratch). None of these was kept.
+- **Gear damps the 2.4 GHz output.** At twice the step, gear loses 0.25 dB of sideband, while trapezoidal integration stays within 0.01 dB of gear at the old step (table below). tx and mix2_block now use trapezoidal steps of 13.02 ps (1/64 of an LO period). The output is still resampled onto the 8192-point grid by linear interpolation, now with two grid points to a step.
+- **Half a settling period moves the small figures.** It shifted the IF cubic line by 0.19 dB and the saturation margin by 0.43 mV at tt (scratch), so one whole period stays.
+- **The slow start-up ramp needs no 10 ns steps.** The maximum step of the start-up bench is now a thousandth of the ramp, with 10 ns as its floor. The 100 us ramp takes 1300 steps instead of 12000. The 10 ns ramp runs as before.
+
+| tx at tt, scratch | Sideband | Image rejection | CIM3 | Carrier | CPU (s) |
+|---|---|---|---|---|---|
+| gear, 6.51 ps (previous bench) | -18.730 dBm | 37.455 dBc | -42.893 dBc | -47.901 dBc | 331 |
+| gear, 13.02 ps | -0.246 | -0.104 | +0.113 | +0.054 | 142 |
+| gear, 26.04 ps | -1.649 | -0.464 | +0.462 | +0.274 | 74 |
+| trapezoidal, 6.51 ps | +0.045 | +0.027 | -0.028 | -0.019 | 326 |
+| trapezoidal, 13.02 ps (this bench) | +0.001 | -0.010 | +0.008 | -0.009 | 154 |
+| trapezoidal, 17.36 ps | -0.061 | -0.038 | +0.033 | +0.022 | 128 |
+| trapezoidal, 26.04 ps | -0.233 | -0.131 | +0.119 | +0.086 | 88 |
+
+The first row gives the figures, and the others their shifts from it in dB. The CPU times are user seconds of one ngspice thread on a loaded machine, and vary by about 10% between identical runs.
+
+| Bench, one run (scratch, side by side) | Runs in CI | CPU before (s) | CPU after (s) |
+|---|---|---|---|
+| tx, tt | 34 | 331 | 154 |
+| tx, ss_cold | | 327 | 159 |
+| mix2_block, tt | 4 | 236 | 112 |
+| startup, 100 us ramp, tt | 8 with the fault | 145 | 30 |
+| startup, 100 us ramp, ss_cold | | 129 | 27 |
+
+We compared every figure of a `signoff run` of both configurations of this revision (on 2 cores) with the CI run of the previous revision. The table gives the largest shift of each figure over the four corners and, for tx, the 30 samples.
+
+| Figure | Largest shift | Where |
+|---|---|---|
+| tx sideband | +0.003 dB | ff_cold |
+| tx image rejection and purity | +0.016 dB | sample 12 |
+| tx CIM3 | +0.009 dB | ss_hot |
+| tx IF at the upper gate and at the IF node | -0.003 dB | ss_hot |
+| tx carrier | +0.094 dB | sample 14 |
+| tx output at 1.2 GHz | -0.014 dB | ff_cold |
+| tx IF cubic line | +0.147 dB | ss_hot |
+| tx saturation margin | +0.12 mV | sample 14 |
+| mix2_block sideband, image rejection and carrier | -0.011 dB | ss_hot (carrier) |
+| mix2_block saturation margin | +0.12 mV | ss_cold |
+| startup, cmfb | none | |
+
+The worst image rejection over the 30 samples went from 34.615 to 34.608 dBc (sample 10), and the worst carrier from -31.167 to -31.164 dBc (sample 30). The IF cubic line sits at -63.5 dBc at ss_hot, the smallest line that tx prints, and no row reads it. Trapezoidal steps of 6.51 ps put it within 0.03 dB of the old figure (scratch), so the rest of its shift is the error of the longer step.
+
+The two configurations took 101 CPU minutes (5654 s for the modulator, 422 s for mix2), against about 234 for the previous revision from the per-run times above. Scheduled on 8 cores from the measured per-run times, CI takes about 15 minutes. The same estimate gives 35 minutes for the previous revision, whose CI run took 56.6 minutes on a machine shared with other runs. It gives 51 minutes for the revision before the settling cut, which took 49.6 minutes in CI. The five waves of tx runs take most of it, and the planted start-up fault now adds about half a minute at the end.
+
+A model bench worth 2.5 tx runs at each of the four corners, with a planted fault that reruns it, would bring the estimate to 24 to 27 minutes. The lower figure holds when the model bench is listed ahead of tx. The fault phase is then the longest single part, because each corner's model run lasts about six minutes on one thread.
+
 ## First cut
 
 ### Second stage
