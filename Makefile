@@ -52,13 +52,18 @@ mismatch300:
 crossings:
 	$(PYTHON) tools/crossings.py
 
-# Datasheet plots from a finished signoff run, into doc/. RUN_TREE names another clone that holds the run,
-# and LEAVE_OUT=gfsk leaves that plot out until the model bench has written its spectrum.
+# Datasheet plots into doc/ and the results tables of README.md and doc/datasheet.md, all from one finished signoff
+# run. RUN_TREE names another clone that holds the run, LABEL how the documents name it (CI run of 0b02686), and
+# LEAVE_OUT=gfsk leaves that plot out until the model bench has written its spectrum. ALLOW_MISSING names rows that
+# the run cannot have figures for, which the tables then mark as having none.
 RUN_TREE ?= .
+LABEL ?=
 LEAVE_OUT ?=
+ALLOW_MISSING ?=
 
 datasheet:
-	$(PYTHON) tools/datasheet.py --tree $(RUN_TREE) $(addprefix --leave-out ,$(LEAVE_OUT))
+	$(PYTHON) tools/datasheet.py --tree $(RUN_TREE) $(if $(LABEL),--label "$(LABEL)") \
+		$(addprefix --leave-out ,$(LEAVE_OUT)) $(addprefix --allow-missing ,$(ALLOW_MISSING))
 
 # The drawn second-stage core; the PNG for the documents is committed, the GDS is not
 layout:

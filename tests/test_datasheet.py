@@ -175,7 +175,8 @@ def test_mask_levels():
 def test_command_line_draws_three_plots(tree, tmp_path, capsys):
     out = tmp_path / "doc"
     out.mkdir()
-    assert datasheet.main(["--tree", str(tree), "--out", str(out), "--label", "test run", "--leave-out", "gfsk"]) == 0
+    assert datasheet.main(["--tree", str(tree), "--out", str(out), "--label", "test run", "--leave-out", "gfsk",
+                          "--leave-out", "tables"]) == 0
     drawn = sorted(path.name for path in out.iterdir())
     assert drawn == sorted(datasheet.PLOTS[name] for name in ("spectrum", "corners", "mismatch"))
     assert all(png_width(out / name) == 800 for name in drawn)
@@ -185,7 +186,7 @@ def test_command_line_draws_three_plots(tree, tmp_path, capsys):
 def test_missing_gfsk_spectrum_fails_before_drawing(tree, tmp_path, capsys):
     out = tmp_path / "doc"
     out.mkdir()
-    assert datasheet.main(["--tree", str(tree), "--out", str(out), "--label", "test run"]) == 1
+    assert datasheet.main(["--tree", str(tree), "--out", str(out), "--label", "test run", "--leave-out", "tables"]) == 1
     assert "--leave-out gfsk" in capsys.readouterr().err
     assert list(out.iterdir()) == []
 
@@ -195,7 +196,8 @@ def test_gfsk_plot_is_drawn_from_its_file(tree, tmp_path):
     out.mkdir()
     path = gfsk_file(tmp_path / "gfsk.dat")
     arguments = ["--tree", str(tree), "--out", str(out), "--label", "test run", "--gfsk", str(path)]
-    arguments += ["--leave-out", "spectrum", "--leave-out", "corners", "--leave-out", "mismatch"]
+    for part in ("spectrum", "corners", "mismatch", "tables"):
+        arguments += ["--leave-out", part]
     assert datasheet.main(arguments) == 0
     assert png_width(out / datasheet.PLOTS["gfsk"]) == 800
 
@@ -209,4 +211,4 @@ def test_unknown_plot_name_is_refused(tree):
 def test_partial_run_is_refused(tree, tmp_path):
     (tree / datasheet.RUN / "report.json").write_text(json.dumps({"verdict": "PARTIAL"}))
     assert datasheet.main(["--tree", str(tree), "--out", str(tmp_path), "--label", "test run",
-                           "--leave-out", "gfsk"]) == 1
+                           "--leave-out", "gfsk", "--leave-out", "tables"]) == 1

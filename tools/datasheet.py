@@ -2,12 +2,15 @@
 
 import argparse
 import csv
+import fnmatch
+import itertools
 import json
 import math
 import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 import matplotlib
@@ -52,6 +55,28 @@ FAR_CHANNEL_DBM = -40
 
 WIDTH_IN = 8.0
 DPI = 100
+
+# Results tables, written between markers into the README and the datasheet
+BUILD = Path("build/signoff")
+TOP = "modulator"
+CORE = "mix2"
+PENDING = Path("signoff/pending")
+BENCH_NETLISTS = {"model": "model", "logic": "RTL", "flow": "routed generator"}
+NOT_JUDGED = "n/a"
+NO_FIGURE = "none"
+MODEL_FIGURES = (
+    ("model_sideband_dbm", "Wanted sideband, model", "dBm"),
+    ("tx_sideband_dbm", "Wanted sideband, transistors", "dBm"),
+    ("model_irr_db", "Image rejection, model", "dBc"),
+    ("tx_irr_db", "Image rejection, transistors", "dBc"),
+    ("model_carrier_dbc", "Carrier at 2.4 GHz, model", "dBc"),
+    ("tx_carrier_dbc", "Carrier at 2.4 GHz, transistors", "dBc"),
+    ("model_cim3_dbc", "Counter-intermodulation, model", "dBc"),
+    ("tx_cim3_dbc", "Counter-intermodulation, transistors", "dBc"),
+    ("mask_550k_dbc", "GFSK record, 100 kHz at 550 kHz", "dBc"),
+    ("mask_2ch_dbm", "GFSK record, two channels off", "dBm"),
+    ("mask_3ch_dbm", "GFSK record, three or more channels off", "dBm"),
+)
 
 
 class InputError(Exception):
@@ -362,18 +387,377 @@ def draw_gfsk(offset, level, path, caption):
     save(drawing, path, caption)
 
 
+# TABLES
+
+@dataclass
+class Row:
+    config: str
+    name: str
+    bench: str
+    quantity: str
+    about: str
+    unit: str
+    low: float
+    high: float
+    stretch: bool
+    corners: list
+    points: dict  # corner to the names of its points in values.csv, without the sample
+    samples: int
+
+    @property
+    def key(self):
+        return self.name if self.config == TOP else f"{self.config}:{self.name}"
+
+    def margin(self, value):
+        return min(value - self.low if self.low is not None else math.inf,
+                   self.high - value if self.high is not None else math.inf)
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise InputError(f"{path} is not valid TOML: {error}") from None
+
+
+def config_names(tree):
+    """Sign-off configurations of the tree, the modulator first."""
+    names = sorted(path.stem for path in (tree / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+    if TOP not in names:
+        raise InputError(f"{tree / 'signoff'} holds no {TOP}.toml")
+    return [TOP] + [name for name in names if name != TOP]
+
+
+def read_config(tree, config):
+    """Corner names and rows of one configuration, those of the files that it includes first."""
+    path = tree / "signoff" / f"{config}.toml"
+    own = read_toml(path)
+    included = own.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    tables = [read_toml(tree / name) for name in included] + [own]
+    corners = [corner for table in tables for corner in table.get("corner", [])]
+    if not corners or not all(corner.get("name") for corner in corners):
+        raise InputError(f"{path} and the files that it includes name no corners, or a corner without a name")
+    rows = [spec_row(config, spec, corners, path) for table in tables for spec in table.get("spec", [])]
+    return [corner["name"] for corner in corners], rows
+
+
+def typical(corners):
+    """The corner that mismatch samples run at when a row names none, as signoff picks it."""
+    for corner in corners:
+        if corner.get("process") == "tt" and all(corner.get(part, "typ") == "typ" for part in ("res", "cap", "hbt")):
+            return corner["name"]
+    return corners[0]["name"]
+
+
+def spec_row(config, spec, corners, path):
+    name = spec.get("name", "")
+    bench, _, quantity = spec.get("figure", "").partition(".")
+    if not name or not bench or not quantity:
+        raise InputError(f"a row of {path} has no name, or no figure of the form BENCH.NAME")
+    if spec.get("statistic", "worst") != "worst":
+        raise InputError(f"row {name} of {path} takes the {spec['statistic']} of its samples, which no table shows")
+    if "min" not in spec and "max" not in spec:
+        raise InputError(f"row {name} of {path} has neither min nor max")
+    known = [corner["name"] for corner in corners]
+    samples = int(spec.get("samples", 0))
+    chosen = list(dict.fromkeys(spec.get("corners") or ([typical(corners)] if samples else known)))
+    if unknown := [corner for corner in chosen if corner not in known]:
+        raise InputError(f"row {name} of {path} names the unknown corner {', '.join(unknown)}")
+
+    # Points are named as signoff names them, the corner and then each condition of at in sorted order
+    conditions = sorted(spec.get("at", {}).items())
+    choices = [value if isinstance(value, list) else [value] for _, value in conditions]
+    combinations = [" ".join(f"{key.lower()}={value}" for (key, _), value in zip(conditions, combination))
+                    for combination in itertools.product(*choices)]
+    points = {corner: [" ".join(filter(None, (corner, combination))) for combination in combinations]
+              for corner in chosen}
+    return Row(config, name, bench, quantity, spec.get("about", name), spec.get("unit", ""),
+               spec.get("min"), spec.get("max"), bool(spec.get("stretch")), chosen, points, samples)
+
+
+def point_of(row, where):
+    """Corner, point and sample of one entry of values.csv, which must be a point that the row is judged at."""
+    match = re.fullmatch(r"(.*?)(?: sample (\d+))?", where)
+    base, sample = match.group(1), match.group(2)
+    corner = next((corner for corner, names in row.points.items() if base in names), None)
+    if corner is None or bool(sample) != bool(row.samples):
+        raise InputError(f"values.csv has {row.key} at '{where}', which is not a point that the row is judged at")
+    return corner, base, int(sample) if sample else None
+
+
+def judge(row, entries):
+    """Worst (value, sample) at each corner, worst (value, where) of all, and whether every value holds."""
+    found = {}
+    for where, value, unit, _ in entries:
+        if unit != row.unit:
+            raise InputError(f"values.csv gives {row.key} in '{unit}', and its row in '{row.unit}'")
+        _, base, sample = point_of(row, where)
+        found.setdefault(base, []).append((value, sample, where))
+    for names in row.points.values():
+        for base in names:
+            if base not in found:
+                raise InputError(f"values.csv has no {row.key} at {base}")
+            counted = len({sample for _, sample, _ in found[base]})
+            if row.samples and counted != row.samples:
+                raise InputError(f"values.csv has {row.key} at {base} for {counted} samples, not {row.samples}")
+    cells = {}
+    for corner, names in row.points.items():
+        points = [point for base in names for point in found[base]]
+        value, sample, _ = min(points, key=lambda point: row.margin(point[0]))
+        cells[corner] = (value, sample)
+    every = [point for points in found.values() for point in points]
+    value, _, where = min(every, key=lambda point: row.margin(point[0]))
+    return cells, (value, where), all(row.margin(point[0]) >= 0 for point in every)
+
+
+def read_pending(path):
+    """Reasons of the open items that name a check (NAME:CHECK:ITEM), by key."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}") from None
+    reasons = {}
+    for line in lines:
+        words = line.split(None, 1)
+        if words and not words[0].startswith("#") and words[0].count(":") == 2:
+            reasons[words[0]] = words[1].strip() if len(words) > 1 else ""
+    return reasons
+
+
+def pending_reason(pending, row):
+    for key, reason in pending.items():
+        name, check, item = key.split(":")
+        if check == "spec" and fnmatch.fnmatchcase(row.config, name) and fnmatch.fnmatchcase(row.name, item):
+            return reason
+    return ""
+
+
+def read_report(run):
+    report = run / "report.json"
+    try:
+        data = json.loads(report.read_text())
+    except (OSError, json.JSONDecodeError):
+        raise InputError(f"{report} is missing or unreadable, so {run} holds no finished signoff run") from None
+    verdict = data.get("verdict") if isinstance(data, dict) else None
+    if verdict not in FINISHED:
+        raise InputError(f"the run in {run} ended {verdict}, which is not a whole signoff run")
+    return data
+
+
+def check_report(report, path, row, worst, met, reason):
+    """The run's report.json must give the same worst value, verdict and open item as values.csv and the tree."""
+    figures = report.get("figures", {})
+    printed = figures.get(f"spec.{row.name}", figures.get(f"spec.{row.name}.schematic"))
+    items = {item.get("name"): item for item in report.get("checks", {}).get("spec", {}).get("items", [])}
+    item = items.get(row.name)
+    if worst is None and printed is not None:
+        raise InputError(f"{path} gives {row.key} as {printed}, but values.csv has no figure for it")
+    if worst is not None:
+        if not isinstance(printed, (int, float)):
+            raise InputError(f"{path} gives no figure spec.{row.name}, but values.csv has {row.key}")
+        if abs(printed - worst) > 1e-4 * max(1.0, abs(worst)):
+            raise InputError(f"{path} gives {row.key} as {printed}, but its worst value in values.csv is {worst}")
+        if not row.stretch and (item is None or (item.get("status") == "pass") != met):
+            said = item.get("status") if item else "nothing"
+            raise InputError(f"{path} says {said} for {row.key}, which values.csv has {'met' if met else 'missed'}")
+    if item and item.get("pending") and item["pending"] != reason:
+        raise InputError(f"{path} holds {row.key} open with a reason that the tree's signoff/pending does not give, "
+                         "so the tree is not the one that was run")
+
+
+def cells_netlist(config, folders):
+    """How the run folders of one bench were simulated, the same for all of them or an error."""
+    kinds = {tuple(extracted_cells(folder)) for folder in folders}
+    if len(kinds) != 1:
+        raise InputError(f"the runs in {folders[0].parent} were not all simulated from the same netlists")
+    extracted = kinds.pop()
+    if not extracted:
+        return "schematic"
+    if config == TOP and extracted == (CORE,):
+        return "extracted core"
+    return f"{', '.join(extracted)} extracted"
+
+
+def bench_netlist(run, config, bench):
+    if bench in BENCH_NETLISTS:
+        return BENCH_NETLISTS[bench]
+    folder = run / "spec" / bench
+    folders = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if not folders:
+        raise InputError(f"{folder} holds no run folders")
+    return cells_netlist(config, folders)
+
+
+def figure_text(value, unit):
+    if not unit and float(value).is_integer():
+        text = f"{value:.0f}"
+    else:
+        text = f"{value:.1f}" if abs(value) >= 10 else f"{value:.2f}"
+    return text.lstrip("-") if not text.strip("-0.") else text
+
+
+def limit_text(row):
+    bounds = [f"{sign} {bound:g}" for sign, bound in ((">=", row.low), ("<=", row.high)) if bound is not None]
+    return " and ".join(bounds) + f" {row.unit}" * bool(row.unit)
+
+
+def status_text(row, met, reason, missing):
+    words = ["stretch"] if row.stretch else []
+    if missing:
+        words.append("not built" if reason.lower().startswith("not built") else "no figure")
+    else:
+        words.append("met" if met else "missed")
+    return ", ".join(words + ["pending"] * bool(reason))
+
+
+def gather_model(run, rows, values, corners):
+    """Figures of the model bench at each corner, or None where the run has no model bench."""
+    folder = run / "spec" / "model"
+    judged = [row for row in rows if row.bench == "model"]
+    if not folder.is_dir():
+        if any(values.get(row.name) for row in judged):
+            raise InputError(f"values.csv has figures of the model bench, but {folder} is missing")
+        return None
+    chosen = [corner for corner in corners if any(corner in row.corners for row in judged)] or corners
+    figures = {}
+    for corner in chosen:
+        path = folder / corner / "command.log"
+        printed = read_post(path)
+        if missing := [name for name, _, _ in MODEL_FIGURES if name not in printed]:
+            raise InputError(f"{path} has no {', '.join(missing)}")
+
+        # The figures that rows judge must be the ones that the table shows
+        for row in judged:
+            for where, value, _, _ in values.get(row.name, []):
+                if where == corner and abs(printed.get(row.quantity, math.inf) - value) > 1e-4 * max(1.0, abs(value)):
+                    raise InputError(f"{path} does not print the {row.quantity} = {value} that values.csv has for "
+                                     f"{row.key} at {corner}")
+        figures[corner] = printed
+    transistors = cells_netlist(TOP, [folder / corner for corner in chosen])
+    return {"corners": chosen, "figures": figures, "transistors": transistors}
+
+
+def gather_tables(tree, label, allowed):
+    """Rows of the results table and figures of the model table, read and checked before anything is written."""
+    pending = read_pending(tree / PENDING)
+    corners, rows, model = [], [], None
+    unused = set(allowed)
+    for config in config_names(tree):
+        run = tree / BUILD / config
+        report = read_report(run)
+        values = read_values(run / "spec/values.csv")
+        names, specs = read_config(tree, config)
+        corners += [corner for corner in names if corner not in corners]
+        if stray := sorted(set(values) - {row.name for row in specs}):
+            raise InputError(f"{run / 'spec/values.csv'} has rows that {config}.toml does not define: "
+                             f"{', '.join(stray)}")
+        for row in specs:
+            reason = pending_reason(pending, row)
+            entries = values.get(row.name)
+            if entries and row.key in allowed:
+                raise InputError(f"{row.key} has figures in this run, so drop it from --allow-missing")
+            if not entries and row.key not in allowed and not reason.lower().startswith("not built"):
+                raise InputError(f"{run / 'spec/values.csv'} has no figure for row {row.key}. If the run cannot "
+                                 f"have it, name it with --allow-missing {row.key} (make ALLOW_MISSING={row.key})")
+            unused.discard(row.key)
+            if entries:
+                cells, worst, met = judge(row, entries)
+                netlist = bench_netlist(run, config, row.bench)
+            else:
+                cells, worst, met = {}, (None, None), False
+                netlist = BENCH_NETLISTS.get(row.bench, NO_FIGURE)
+            check_report(report, run / "report.json", row, worst[0], met, reason)
+            rows.append({"row": row, "cells": cells, "netlist": netlist, "run": f"{label}, {row.bench}",
+                         "status": status_text(row, met, reason, not entries)})
+        if config == TOP:
+            model = gather_model(run, specs, values, names)
+    if unused:
+        raise InputError(f"--allow-missing names {', '.join(sorted(unused))}, which is no row of the configurations")
+    return {"corners": corners, "rows": rows, "model": model, "label": label}
+
+
+def markdown(header, lines):
+    rows = [header, ["---"] * len(header)] + lines
+    return "\n".join("| " + " | ".join(cell.replace("|", r"\|") for cell in row) + " |" for row in rows)
+
+
+def corner_text(entry, corner):
+    row = entry["row"]
+    if corner not in row.corners:
+        return NOT_JUDGED
+    if corner not in entry["cells"]:
+        return NO_FIGURE
+    value, sample = entry["cells"][corner]
+    return figure_text(value, row.unit) + f" (sample {sample})" * (sample is not None)
+
+
+def results_block(tables, full):
+    """The results table, with every column for the datasheet or a shorter set for the README."""
+    corners = tables["corners"]
+    header = ["Row"] + ["Figure"] * full + ["Limit", *corners, "Netlist"] + ["Run"] * full + ["Status"]
+    lines = []
+    for entry in tables["rows"]:
+        row = entry["row"]
+        lines.append([row.key] + [row.about] * full + [limit_text(row)] + [corner_text(entry, c) for c in corners]
+                     + [entry["netlist"]] + [entry["run"]] * full + [entry["status"]])
+    words = (f"Written by `make datasheet` from the {tables['label']}. A corner column gives the row's worst value "
+             f"there, with the sample for a mismatch row, and {NOT_JUDGED} marks a corner at which the row is not "
+             "judged")
+    if any(not entry["cells"] for entry in tables["rows"]):
+        words += f". A row marked {NO_FIGURE} has no figure in this run"
+    return words + "." + "\n\n" + markdown(header, lines)
+
+
+def model_block(tables):
+    model = tables["model"]
+    if model is None:
+        return f"The {tables['label']} holds no run of the model bench, so its figures are not tabulated yet."
+    lines = [[words, unit, "model" if name.startswith(("model_", "mask_")) else model["transistors"]]
+             + [f"{model['figures'][corner][name]:.2f}" for corner in model["corners"]]
+             for name, words, unit in MODEL_FIGURES]
+    return (f"Written by `make datasheet` from the model bench of the {tables['label']}.\n\n"
+            + markdown(["Figure", "Unit", "Netlist", *model["corners"]], lines))
+
+
+def marker(block, end):
+    return f"<!-- make datasheet: {block} {'end' if end else 'start'} -->"
+
+
+def between_markers(text, block, content, path):
+    """text with what stands between the block's two markers replaced by content."""
+    start, end = marker(block, False), marker(block, True)
+    if (text.count(start), text.count(end)) != (1, 1):
+        raise InputError(f"{path} must hold '{start}' and '{end}' once each, and holds them "
+                         f"{text.count(start)} and {text.count(end)} times")
+    head, rest = text.split(start)
+    if end not in rest:
+        raise InputError(f"{path} holds '{end}' before '{start}'")
+    tail = rest.split(end)[1]
+    return f"{head}{start}\n\n{content}\n\n{end}{tail}"
+
+
+def documents_with_tables(tables, readme, datasheet):
+    """New text of the README (shorter columns) and of the datasheet (every column), by path."""
+    texts = {}
+    for path, full in ((readme, False), (datasheet, True)):
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise InputError(f"cannot read {path}: {error.strerror}") from None
+        text = between_markers(text, "results", results_block(tables, full), path)
+        texts[path] = between_markers(text, "model", model_block(tables), path)
+    return texts
+
+
 # MAIN
 
 def gather(tree, run, plots, gfsk_path, label):
     """Every input of the chosen plots, read and checked before anything is drawn."""
-    report = run / "report.json"
-    try:
-        verdict = json.loads(report.read_text()).get("verdict")
-    except (OSError, json.JSONDecodeError):
-        raise InputError(f"{report} is missing or unreadable, so {run} holds no finished signoff run") from None
-    if verdict not in FINISHED:
-        raise InputError(f"the run in {run} ended {verdict}, which is not a whole signoff run")
-    label = label or run_label(tree)
+    read_report(run)
     values = read_values(run / "spec/values.csv")
     limits = read_limits(tree / LIMITS)
     tx = run / "spec/tx"
@@ -404,18 +788,28 @@ def gather(tree, run, plots, gfsk_path, label):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Datasheet plots from a finished signoff run of signoff/modulator.toml.")
+    parser = argparse.ArgumentParser(description="Datasheet plots and results tables from a finished signoff run.")
     parser.add_argument("--tree", type=Path, default=ROOT, help="tree that holds the run (default: this one)")
     parser.add_argument("--gfsk", type=Path, help=f"GFSK spectrum of the model bench (default: TREE/{GFSK})")
-    parser.add_argument("--leave-out", action="append", default=[], choices=sorted(PLOTS), metavar="PLOT",
-                        help=f"a plot not to draw, by name ({', '.join(PLOTS)}); may be repeated")
-    parser.add_argument("--label", help="how the captions name the run (default: the tree's commit)")
+    parser.add_argument("--leave-out", action="append", default=[], choices=sorted([*PLOTS, "tables"]), metavar="PART",
+                        help=f"a plot not to draw, by name ({', '.join(PLOTS)}), or tables; may be repeated")
+    parser.add_argument("--allow-missing", action="append", default=[], metavar="ROW",
+                        help="a row that the run may lack, as the table names it (mix2:sideband); may be repeated")
+    parser.add_argument("--label", help="how the captions and tables name the run (default: the tree's commit)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNGs (default: doc)")
+    parser.add_argument("--readme", type=Path, default=ROOT / "README.md", help="README that takes the short tables")
+    parser.add_argument("--datasheet", type=Path, default=ROOT / "doc/datasheet.md",
+                        help="datasheet that takes the full tables")
     arguments = parser.parse_args(argv)
     plots = [name for name in PLOTS if name not in arguments.leave_out]
     run = arguments.tree / RUN
     try:
-        work = gather(arguments.tree, run, plots, arguments.gfsk or arguments.tree / GFSK, arguments.label)
+        label = arguments.label or run_label(arguments.tree)
+        work = gather(arguments.tree, run, plots, arguments.gfsk or arguments.tree / GFSK, label)
+        texts = {}
+        if "tables" not in arguments.leave_out:
+            tables = gather_tables(arguments.tree, label, set(arguments.allow_missing))
+            texts = documents_with_tables(tables, arguments.readme, arguments.datasheet)
     except InputError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
@@ -424,6 +818,9 @@ def main(argv=None):
         path = arguments.out / PLOTS[name]
         draw(*data, path, caption)
         print(f"datasheet: {path}")
+    for path, text in texts.items():
+        path.write_text(text)
+        print(f"datasheet: results tables in {path}")
     for name in arguments.leave_out:
         print(f"datasheet: {name} left out by request")
     return 0

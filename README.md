@@ -20,36 +20,53 @@ Both mixing stages are square-law multipliers that are linear in the LO, so neit
 
 ## Results
 
-The figures below come from one `.ci/run` of a clean clone of this revision (the whole `signoff run` of both configurations). mix2, the second-stage core, is drawn and simulated extracted in every bench, and the other blocks are schematics with estimated wire loads.
+The results table below is written by `make datasheet` from one finished `.ci/run` of a clean clone (the whole `signoff run` of both configurations), which it names. mix2, the second-stage core, is drawn and simulated extracted in every bench, and the other blocks are schematics with estimated wire loads.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Purity, wanted over strongest line 2.3 to 2.5 GHz (dB) | >= 20 | 37.4 | 35.5 | 36.9 | 40.1 |
-| Wanted sideband (dBm) | >= -12 | -18.7 | -24.1 | -16.4 | -15.7 |
-| Image rejection (dBc) | >= 25 (28 at tt) | 37.4 | 35.5 | 36.9 | 40.1 |
-| Carrier at 2.4 GHz (dBc) | <= -25 (-30 at tt) | -47.9 | -43.0 | -49.8 | -52.1 |
-| Counter-intermodulation at 2 fLO - 3 fBB (dBc) | <= -40 | -42.9 | -43.2 | -41.5 | -42.8 |
-| Output at 1.2 GHz (dBm) | <= -47 | -84.4 | -83.3 | -82.8 | -86.4 |
-| Supply current (mA) | <= 30 at tt | 20.8 | 16.5 | 23.4 | 27.7 |
-| IF at one mix2 upper gate (mV, project row) | >= 50 | 44.5 | 30.3 | 50.2 | 54.5 |
-| Common-mode loop phase margin, worst of five loops at three baseband levels (deg) | >= 60 | 69.0 | 69.5 | 63.6 | 63.8 |
-| Start-up settling, worse of the 10 ns and 100 us ramps (us) | <= 5 | 0.13 | 0.19 | 0.40 | 0.08 |
-| Drawn core alone, sideband into 100 ohm at the modulator's ss_hot drive (dBm) | >= -12 | -21.9 | -23.6 | -20.1 | -20.6 |
-| Smallest saturation margin of any mix2 device over the sampled period (mV, no row) | | 40.5 | 37.4 | 33.8 | 46.4 |
+<!-- make datasheet: results start -->
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 34.6 dBc (limit 25, stretch 35) and the worst carrier is -31.2 dBc (limit -25). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after two recorded attempts, and the IF row misses at tt and ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. At tt the load current at the wanted line is 0.11 of mix2's DC current, against 0.034 in the first cut. The planted faults of this revision are caught: the disabled start-up device fails startup at ss_cold, and a Via2 that slipped out of its loop in layout/mix2.py fails LVS.
+Written by `make datasheet` from the CI run of 0b02686. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged. A row marked none has no figure in this run.
 
-The real-number model (see the model note in `doc/`) is fitted at each corner from three block runs and compared with a transistor tx run of the same corner inside the `model` bench. The figures below come from `signoff sim signoff/modulator.toml model` at each corner, with the drawn core extracted and a scratch stand-in for the GFSK generator, which had not landed.
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| function_tt | >= 20 dB | 37.5 | n/a | n/a | n/a | extracted core | met |
+| function | >= 20 dB | 37.5 | 35.5 | 36.9 | 40.1 | extracted core | met |
+| sideband | >= -12 dBm | -18.7 | -24.1 | -16.4 | -15.7 | extracted core | missed, pending |
+| irr_typ | >= 28 dBc | 37.5 | n/a | n/a | n/a | extracted core | met |
+| irr | >= 25 dBc | 37.5 | 35.5 | 36.9 | 40.1 | extracted core | met |
+| irr_mismatch | >= 25 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | met |
+| carrier_typ | <= -30 dBc | -47.9 | n/a | n/a | n/a | extracted core | met |
+| carrier | <= -25 dBc | -47.9 | -43.0 | -49.8 | -52.1 | extracted core | met |
+| carrier_mismatch | <= -25 dBc | -31.2 (sample 30) | n/a | n/a | n/a | extracted core | met |
+| cim3 | <= -40 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | met |
+| lo_feedthrough | <= -47 dBm | -84.4 | -83.3 | -82.8 | -86.3 | extracted core | met |
+| supply_current | <= 30 mA | 20.8 | n/a | n/a | n/a | extracted core | met |
+| model_agreement | <= 1 dB | none | none | none | none | model | no figure, pending |
+| irr_mismatch_stretch | >= 35 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | stretch, missed |
+| cim3_stretch | <= -50 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | stretch, missed |
+| startup | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | met |
+| cmfb_stability | >= 60 deg | 69.0 | 69.5 | 63.6 | 63.8 | extracted core | met |
+| gfsk_550k | <= -20 dBc | none | none | none | none | model | stretch, no figure |
+| gfsk_2ch | <= -20 dBm | none | none | none | none | model | stretch, no figure |
+| gfsk_3ch | <= -40 dBm | none | none | none | none | model | stretch, no figure |
+| logic_bench | <= 0 | none | n/a | n/a | n/a | RTL | no figure, pending |
+| logic_reset | <= 0 | none | n/a | n/a | n/a | RTL | no figure, pending |
+| flow_setup | >= 0 ns | none | n/a | n/a | n/a | routed generator | no figure, pending |
+| flow_hold | >= 0 ns | none | n/a | n/a | n/a | routed generator | no figure, pending |
+| flow_violations | <= 0 | none | n/a | n/a | n/a | routed generator | no figure, pending |
+| if_gate_level | >= 50 mV | 44.5 | 30.3 | 50.2 | 54.5 | extracted core | missed, pending |
+| mix2:sideband | >= -12 dBm | -21.9 | -23.6 | -20.1 | -20.6 | mix2 extracted | missed, pending |
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Model sideband against the transistors (dB) | <= 1 | 0.03 | 0.02 | 0.03 | 0.03 |
-| Wanted sideband, model and transistors (dBm) | | -18.70, -18.73 | -24.08, -24.10 | -16.34, -16.37 | -15.69, -15.72 |
-| Image rejection, model and transistors (dBc) | | 39.0, 37.5 | 37.6, 35.5 | 38.1, 36.9 | 41.2, 40.1 |
-| Counter-intermodulation, model and transistors (dBc) | | -43.2, -42.9 | -44.3, -43.2 | -42.4, -41.5 | -42.5, -42.8 |
-| GFSK record, 100 kHz at 550 kHz (dBc, model) | <= -20 | -23.6 | -23.6 | -23.6 | -23.6 |
-| GFSK record, two channels off (dBm, model) | <= -20 | -88.2 | -93.6 | -85.9 | -85.2 |
-| GFSK record, three to seven channels off (dBm, model) | <= -40 | -91.3 | -96.6 | -88.9 | -88.3 |
+<!-- make datasheet: results end -->
+
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 34.6 dBc (limit 25, stretch 35) and the worst carrier is -31.2 dBc (limit -25). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after two recorded attempts, and the IF row misses at tt and ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The smallest saturation margin of any mix2 device over the sampled period is 40.7 mV at tt, 37.6 mV at ss_hot, 33.7 mV at ss_cold and 46.5 mV at ff_cold (CI run of 0b02686, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.11 of mix2's DC current, against 0.034 in the first cut. The planted faults of this revision are caught: the disabled start-up device fails startup at ss_cold, and a Via2 that slipped out of its loop in layout/mix2.py fails LVS.
+
+The real-number model (see the model note in `doc/`) is fitted at each corner from three block runs and compared with a transistor tx run of the same corner inside the `model` bench. `make datasheet` tabulates the model bench's figures at each corner from the same run.
+
+<!-- make datasheet: model start -->
+
+The CI run of 0b02686 holds no run of the model bench, so its figures are not tabulated yet.
+
+<!-- make datasheet: model end -->
 
 The third planted circuit fault, mix1's Q IF pair crossed where it enters mix2_in in the top cell, leaves the block fits unchanged and fails the model's agreement by 35.0 dB at tt (scratch copy with the patch applied).
 
@@ -79,7 +96,7 @@ which runs the measurement code's tests, draws mix2 (`make layout`), and then ru
 | `make bias`, `make lobuf`, `make bbgm`, `make mix1`, `make mix2-block` | each block's own bench at tt |
 | `make layout`, `make layout-png` | the drawn core into `build/gds/mix2.gds`, and its picture into `doc/` |
 | `make square-law` | the kit's square law and velocity-saturation term at the design's lengths, at tt |
-| `make datasheet` | the datasheet's plots into `doc/` from a finished `signoff run` (`LEAVE_OUT=gfsk` until the model bench exists) |
+| `make datasheet` | the datasheet's plots into `doc/` and the results tables of this README and the datasheet, from a finished `signoff run` (`RUN_TREE`, `LABEL`, and `LEAVE_OUT=gfsk` until the model bench exists) |
 | `make crossings` | every block bench once at four crossings outside the corners, into the crossings document (outside CI) |
 | `make mismatch300` | tx at 300 fixed-seed mismatch samples, worst image and carrier into the design notes (outside CI) |
 
@@ -100,7 +117,7 @@ A tx run takes about 2 minutes on one thread. The whole CI run of this revision,
 | `layout/` | the klayout.db script that draws mix2 in common centroid, and the script that draws its picture |
 | `model/` | the real-number complex-envelope model of the modulator and its tone and GFSK testbenches |
 | `benches/` | ngspice testbenches: tx, startup, cmfb, the block benches, the model's lobuf and mixing-stage runs, the threshold probes they share, the crossings configuration, and the square-law sweep of the kit's device |
-| `tools/` | sideband extraction (`spectrum.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the model bench and its fits (`model.py`, `model_fit.py`), the GFSK mask figures (`mask.py`), the block benches' figures, the crossings and mismatch reports, the square-law fit (`square_law.py`) and the datasheet plots (`datasheet.py`) |
+| `tools/` | sideband extraction (`spectrum.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the model bench and its fits (`model.py`, `model_fit.py`), the GFSK mask figures (`mask.py`), the block benches' figures, the crossings and mismatch reports, the square-law fit (`square_law.py`) and the datasheet's plots and results tables (`datasheet.py`) |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `doc/` | datasheet and its plots, design review, design notes, the model note, crossings and the layout picture |

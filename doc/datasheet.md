@@ -34,41 +34,57 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C)
 
 ## Results
 
-Every figure in this section comes from one `.ci/run` of a clean clone of commit 0b02686 (the CI run), which ran `signoff run` on both configurations. In every bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The spec rows on the model, the GFSK generator and its flow have no figures yet, because those parts are still being built.
+Every figure in this section comes from one `.ci/run` of a clean clone of commit 0b02686 (the CI run), which ran `signoff run` on both configurations. In every bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The rows on the model, the GFSK generator and its flow have no figures in that run, because those parts had not been built yet. The two tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
-|---|---|---|---|---|---|---|---|---|
-| function_tt, wanted over strongest line 2.3 to 2.5 GHz (dB) | >= 20 at tt | 37.5 | | | | extracted core | CI run, tx | met |
-| function (dB) | >= 20 | 37.5 | 35.5 | 36.9 | 40.1 | extracted core | CI run, tx | met |
-| sideband, wanted line into 100 ohm (dBm) | >= -12 | -18.7 | -24.1 | -16.4 | -15.7 | extracted core | CI run, tx | missed, open |
-| irr_typ, image rejection (dBc) | >= 28 at tt | 37.5 | | | | extracted core | CI run, tx | met |
-| irr, image rejection (dBc) | >= 25 | 37.5 | 35.5 | 36.9 | 40.1 | extracted core | CI run, tx | met |
-| irr_mismatch, worst of 30 samples at tt (dBc) | >= 25 | 34.6 (sample 10) | | | | extracted core | CI run, tx | met |
-| carrier_typ, carrier at 2.4 GHz (dBc) | <= -30 at tt | -47.9 | | | | extracted core | CI run, tx | met |
-| carrier (dBc) | <= -25 | -47.9 | -43.0 | -49.8 | -52.1 | extracted core | CI run, tx | met |
-| carrier_mismatch, worst of 30 samples at tt (dBc) | <= -25 | -31.2 (sample 30) | | | | extracted core | CI run, tx | met |
-| cim3, counter-intermodulation at 2 fLO - 3 fBB (dBc) | <= -40 | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run, tx | met |
-| lo_feedthrough, output at 1.2 GHz (dBm) | <= -47 | -84.4 | -83.3 | -82.8 | -86.3 | extracted core | CI run, tx | met |
-| supply_current (mA) | <= 30 at tt | 20.8 | 16.5 | 23.4 | 27.7 | extracted core | CI run, tx | met (tt judged) |
-| model_agreement, model sideband against transistors (dB) | <= 1 | | | | | model | model bench | not built |
-| irr_mismatch_stretch (dBc) | >= 35 | 34.6 (sample 10) | | | | extracted core | CI run, tx | stretch, missed |
-| cim3_stretch (dBc) | <= -50 | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run, tx | stretch, missed |
-| startup, settling after the worse of a 10 ns and a 100 us ramp (us) | <= 5 | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run, startup | met |
-| cmfb_stability, worst phase margin of the five loops (deg) | >= 60 | 69.0 | 69.5 | 63.6 | 63.8 | extracted core | CI run, cmfb | met |
-| gfsk_550k, GFSK record at 550 kHz (dBc) | <= -20 | | | | | model | model bench | stretch, not built |
-| gfsk_2ch, GFSK record two channels off (dBm) | <= -20 | | | | | model | model bench | stretch, not built |
-| gfsk_3ch, GFSK record three or more channels off (dBm) | <= -40 | | | | | model | model bench | stretch, not built |
-| logic_bench, generator bench failures | <= 0 | | | | | RTL | logic bench | not built |
-| logic_reset, generator outputs unknown after reset | <= 0 | | | | | RTL | logic bench | not built |
-| flow_setup, worst setup slack (ns) | >= 0 | | | | | routed generator | flow | not built |
-| flow_hold, worst hold slack (ns) | >= 0 | | | | | routed generator | flow | not built |
-| flow_violations, routed generator | <= 0 | | | | | routed generator | flow | not built |
-| if_gate_level, IF at one mix2 upper gate (mV, project row) | >= 50 | 44.5 | 30.3 | 50.2 | 54.5 | extracted core | CI run, tx | missed at tt and ss_hot, open |
-| mix2 sideband, drawn core alone at the modulator's ss_hot drive (dBm) | >= -12 | -21.9 | -23.6 | -20.1 | -20.6 | mix2 extracted | CI run, mix2_block | missed, open |
+<!-- make datasheet: results start -->
 
-The supply current is judged at tt only, and the other corners are printed for the record. The startup figures are for the 10 ns ramp, and the 100 us ramp settled with the supply at every corner. The sideband and the IF row stand in `signoff/pending` with their two recorded attempts, and the design notes give the reasons (section Sideband attempts).
+Written by `make datasheet` from the CI run of 0b02686. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged. A row marked none has no figure in this run.
+
+| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| function_tt | wanted line over the strongest other line, 2.3 to 2.5 GHz, typical | >= 20 dB | 37.5 | n/a | n/a | n/a | extracted core | CI run of 0b02686, tx | met |
+| function | wanted line over the strongest other line, 2.3 to 2.5 GHz | >= 20 dB | 37.5 | 35.5 | 36.9 | 40.1 | extracted core | CI run of 0b02686, tx | met |
+| sideband | wanted sideband into 100 ohm | >= -12 dBm | -18.7 | -24.1 | -16.4 | -15.7 | extracted core | CI run of 0b02686, tx | missed, pending |
+| irr_typ | image rejection at typical | >= 28 dBc | 37.5 | n/a | n/a | n/a | extracted core | CI run of 0b02686, tx | met |
+| irr | image rejection | >= 25 dBc | 37.5 | 35.5 | 36.9 | 40.1 | extracted core | CI run of 0b02686, tx | met |
+| irr_mismatch | image rejection, worst of 30 mismatch samples | >= 25 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | CI run of 0b02686, tx | met |
+| carrier_typ | carrier leakage at 2.4 GHz, typical | <= -30 dBc | -47.9 | n/a | n/a | n/a | extracted core | CI run of 0b02686, tx | met |
+| carrier | carrier leakage at 2.4 GHz | <= -25 dBc | -47.9 | -43.0 | -49.8 | -52.1 | extracted core | CI run of 0b02686, tx | met |
+| carrier_mismatch | carrier leakage, worst of 30 mismatch samples | <= -25 dBc | -31.2 (sample 30) | n/a | n/a | n/a | extracted core | CI run of 0b02686, tx | met |
+| cim3 | counter-intermodulation at 2 fLO - 3 fBB | <= -40 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run of 0b02686, tx | met |
+| lo_feedthrough | output at 1.2 GHz | <= -47 dBm | -84.4 | -83.3 | -82.8 | -86.3 | extracted core | CI run of 0b02686, tx | met |
+| supply_current | supply current, from the transient | <= 30 mA | 20.8 | n/a | n/a | n/a | extracted core | CI run of 0b02686, tx | met |
+| model_agreement | model's wanted sideband against the transistors at the same corner | <= 1 dB | none | none | none | none | model | CI run of 0b02686, model | no figure, pending |
+| irr_mismatch_stretch | image rejection under mismatch, stretch | >= 35 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | CI run of 0b02686, tx | stretch, missed |
+| cim3_stretch | counter-intermodulation, stretch | <= -50 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run of 0b02686, tx | stretch, missed |
+| startup | bias within 2% of its final current, from the supply reaching its final value; a final current outside half to twice the design current fails | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run of 0b02686, startup | met |
+| cmfb_stability | phase margin of each common-mode loop | >= 60 deg | 69.0 | 69.5 | 63.6 | 63.8 | extracted core | CI run of 0b02686, cmfb | met |
+| gfsk_550k | GFSK record, power at 550 kHz offset | <= -20 dBc | none | none | none | none | model | CI run of 0b02686, model | stretch, no figure |
+| gfsk_2ch | GFSK record, power two channels off | <= -20 dBm | none | none | none | none | model | CI run of 0b02686, model | stretch, no figure |
+| gfsk_3ch | GFSK record, power three or more channels off | <= -40 dBm | none | none | none | none | model | CI run of 0b02686, model | stretch, no figure |
+| logic_bench | GFSK generator self-checking bench, failures | <= 0 | none | n/a | n/a | n/a | RTL | CI run of 0b02686, logic | no figure, pending |
+| logic_reset | GFSK generator outputs unknown after reset | <= 0 | none | n/a | n/a | n/a | RTL | CI run of 0b02686, logic | no figure, pending |
+| flow_setup | worst setup slack, slow and fast corners | >= 0 ns | none | n/a | n/a | n/a | routed generator | CI run of 0b02686, flow | no figure, pending |
+| flow_hold | worst hold slack, slow and fast corners | >= 0 ns | none | n/a | n/a | n/a | routed generator | CI run of 0b02686, flow | no figure, pending |
+| flow_violations | routed GFSK generator, violations | <= 0 | none | n/a | n/a | n/a | routed generator | CI run of 0b02686, flow | no figure, pending |
+| if_gate_level | IF at one mix2 upper gate (bin 65), the planned 0.5 C' of differential drive | >= 50 mV | 44.5 | 30.3 | 50.2 | 54.5 | extracted core | CI run of 0b02686, tx | missed, pending |
+| mix2:sideband | wanted sideband into 100 ohm from the extracted mix2 with its coupling and tank, driven through the source impedances of mix1 and lobuf at the IF and LO levels that the modulator delivers at ss_hot | >= -12 dBm | -21.9 | -23.6 | -20.1 | -20.6 | mix2 extracted | CI run of 0b02686, mix2_block | missed, pending |
+
+<!-- make datasheet: results end -->
+
+The startup column gives the worse of the two ramps, which is the 10 ns ramp at every corner, because the 100 us ramp settled with the supply. The sideband and the IF row stand in `signoff/pending` with their two recorded attempts, and the design notes give the reasons (section Sideband attempts).
 
 The smallest saturation margin of any mix2 device over the sampled period is 40.7 mV at tt, 37.6 mV at ss_hot, 33.7 mV at ss_cold and 46.5 mV at ff_cold (CI run, tx, extracted core). It has no row.
+
+### Model against the transistors
+
+The real-number model is fitted at each corner from three block runs and compared with a transistor tx run of the same corner inside the model bench, which also runs the 1 Mb/s GFSK record through the model.
+
+<!-- make datasheet: model start -->
+
+The CI run of 0b02686 holds no run of the model bench, so its figures are not tabulated yet.
+
+<!-- make datasheet: model end -->
 
 ### Output spectrum
 
