@@ -74,6 +74,29 @@ The third planted circuit fault, mix1's Q IF pair crossed where it enters mix2_i
 
 The picture is drawn by `make layout-png` (layout/png.py) from the GDS that layout/mix2.py writes. The tails sit in the four lower rows, the upper quads in the two middle rows and the cascodes in the two upper rows, each class turned by 180 degrees about its own middle. The I cell's nets run on the left side and the Q cell's on the right.
 
+## GFSK generator
+
+rtl/gfsk_tx.sv turns a 1 Mb/s bit stream into the 16 MS/s I/Q words that drive the modulator's baseband through a DAC, which is not part of this IP. Each bit is an NRZ frequency pulse through a Gaussian filter with BT 0.5 at a modulation index of 0.32, and a mark turns I + jQ counter-clockwise. A phase accumulator holds the bits that have left the three-bit filter window, a pulse table adds the phase of the three still in it, and an octant table gives the cosine and sine. The generator's own note in `doc/` gives the reset state and the verification.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 16 MHz clock, one I/Q word a cycle |
+| rst | in | 1 | synchronous reset, active high |
+| data | in | 1 | next bit, sampled on the rising edge that ends a cycle with data_take high |
+| data_take | out | 1 | high for one cycle in sixteen |
+| i_word | out | WIDTH (10), signed | AMPLITUDE cos(phase) |
+| q_word | out | WIDTH (10), signed | AMPLITUDE sin(phase) |
+
+| Timing, counted in rising edges from the last edge that sees rst high (edge 0) | Edge or cycle |
+|---|---|
+| data_take high | in the cycles after edges 15, 31, 47 and so on |
+| bit k taken | edge 16 k + 16 |
+| bit k's rectangular pulse, before the filter | from 16 k + 32 to 16 k + 48 sample times |
+| word after edge n | phase at sample time n - 1 |
+| after reset | (AMPLITUDE, 0) until the first bit's pulse begins |
+
+AMPLITUDE is 480 LSB by default and must stay at or below 2^(WIDTH-1) - 1. The model bench maps it to the tx tone's 0.1 V peak on each baseband pin. flow/run.sh (`make flow`) takes the generator through the stock OpenROAD flow on ihp-sg13g2 at 16 MHz, timed at the slow and fast Liberty corners with a 5% derate.
+
 ## Sign-off
 
 The project is judged by `signoff`, a tool that it needs and does not contain. `signoff run signoff/modulator.toml` compares the project's copy of the locked limits with the lock, runs the benches at the corners tt, ss_hot, ss_cold and ff_cold and at 30 mismatch samples, and holds each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists the parts not built yet.
@@ -93,6 +116,7 @@ which runs the measurement code's tests, draws mix2 (`make layout`), and then ru
 | `make sim` | tx at tt, figures printed |
 | `make startup`, `make cmfb` | the start-up and loop-gain benches at tt |
 | `make model` | the model bench at tt: block runs, fit, a transistor tx run and the GFSK record |
+| `make logic`, `make flow` | the GFSK generator's Icarus benches, and its OpenROAD flow with the slack and violation counts |
 | `make bias`, `make lobuf`, `make bbgm`, `make mix1`, `make mix2-block` | each block's own bench at tt |
 | `make layout`, `make layout-png` | the drawn core into `build/gds/mix2.gds`, and its picture into `doc/` |
 | `make square-law` | the kit's square law and velocity-saturation term at the design's lengths, at tt |
@@ -104,7 +128,8 @@ The project needs:
 - signoff (installed on the sign-off machine),
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`),
 - KLayout with the kit's PCells,
-- Icarus Verilog for the model (tested with version 13, `iverilog -g2012`),
+- Icarus Verilog for the model and the generator's benches (tested with version 13, `iverilog -g2012`),
+- OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys on PATH, for the generator's flow,
 - Python 3 with the packages in `requirements.txt`.
 
 A tx run takes about 2.5 CPU minutes on one thread. The whole CI run of revision 2, from a clean clone with an empty HOME, took 49.6 minutes on 8 cores (330 CPU minutes), before the tx and mix2_block benches were cut to one settling period, which a comparison at tt showed moves no figure by more than 0.01 dB. Both benches now take trapezoidal steps of twice the length, and the slow start-up ramp takes steps of 100 ns. A `signoff run` of both configurations then took 101 CPU minutes, and the estimate for CI on 8 cores is about 15 minutes (design notes, Bench run time). CI itself has not been timed since. The model bench adds 450 to 510 CPU seconds at each corner, of which its own tx run takes about half, and its planted fault reruns it at every corner.
@@ -116,8 +141,10 @@ A tx run takes about 2.5 CPU minutes on one thread. The whole CI run of revision
 | `design/` | one subcircuit a block, `modulator.spice` wiring them, and the lumped coil model |
 | `layout/` | the klayout.db script that draws mix2 in common centroid, and the script that draws its picture |
 | `model/` | the real-number complex-envelope model of the modulator and its tone and GFSK testbenches |
-| `benches/` | ngspice testbenches: tx, startup, cmfb, the block benches, the model's lobuf and mixing-stage runs, the threshold probes they share, the crossings configuration, and the square-law sweep of the kit's device |
-| `tools/` | sideband extraction (`spectrum.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the model bench and its fits (`model.py`, `model_fit.py`), the GFSK mask figures (`mask.py`), the block benches' figures, the crossings and mismatch reports, the square-law fit (`square_law.py`) and the datasheet's plots and results tables (`datasheet.py`) |
+| `rtl/` | the GFSK generator |
+| `flow/` | the generator's OpenROAD flow script, configuration and constraints |
+| `benches/` | ngspice testbenches: tx, startup, cmfb, the block benches, the model's lobuf and mixing-stage runs, the threshold probes they share, the crossings configuration, the square-law sweep of the kit's device, and the generator's Icarus testbenches |
+| `tools/` | sideband extraction (`spectrum.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the model bench and its fits (`model.py`, `model_fit.py`), the GFSK mask figures (`mask.py`), the block benches' figures, the crossings and mismatch reports, the square-law fit (`square_law.py`), the datasheet's plots and results tables (`datasheet.py`), and the generator's reference (`gfsk_reference.py`) and flow report (`flow_report.py`) |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `doc/` | datasheet and its plots, design review, design notes, the model note, crossings and the layout picture |
+| `doc/` | datasheet and its plots, design review, design notes, the model note, the generator's note, crossings and the layout picture |
