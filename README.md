@@ -24,51 +24,64 @@ The results table below is written by `make datasheet` from one finished `.ci/ru
 
 <!-- make datasheet: results start -->
 
-Written by `make datasheet` from the CI run of 0b02686. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged. A row marked none has no figure in this run.
+Written by `make datasheet` from the CI run of 592da9e. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_tt | >= 20 dB | 37.5 | n/a | n/a | n/a | extracted core | met |
-| function | >= 20 dB | 37.5 | 35.5 | 36.9 | 40.1 | extracted core | met |
+| function_tt | >= 20 dB | 37.4 | n/a | n/a | n/a | extracted core | met |
+| function | >= 20 dB | 37.4 | 35.5 | 36.9 | 40.1 | extracted core | met |
 | sideband | >= -12 dBm | -18.7 | -24.1 | -16.4 | -15.7 | extracted core | missed, pending |
-| irr_typ | >= 28 dBc | 37.5 | n/a | n/a | n/a | extracted core | met |
-| irr | >= 25 dBc | 37.5 | 35.5 | 36.9 | 40.1 | extracted core | met |
+| irr_typ | >= 28 dBc | 37.4 | n/a | n/a | n/a | extracted core | met |
+| irr | >= 25 dBc | 37.4 | 35.5 | 36.9 | 40.1 | extracted core | met |
 | irr_mismatch | >= 25 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | met |
 | carrier_typ | <= -30 dBc | -47.9 | n/a | n/a | n/a | extracted core | met |
 | carrier | <= -25 dBc | -47.9 | -43.0 | -49.8 | -52.1 | extracted core | met |
 | carrier_mismatch | <= -25 dBc | -31.2 (sample 30) | n/a | n/a | n/a | extracted core | met |
 | cim3 | <= -40 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | met |
-| lo_feedthrough | <= -47 dBm | -84.4 | -83.3 | -82.8 | -86.3 | extracted core | met |
+| lo_feedthrough | <= -47 dBm | -84.4 | -83.3 | -82.8 | -86.4 | extracted core | met |
 | supply_current | <= 30 mA | 20.8 | n/a | n/a | n/a | extracted core | met |
-| model_agreement | <= 1 dB | none | none | none | none | model | no figure, pending |
+| model_agreement | <= 1 dB | 0.03 | 0.02 | 0.03 | 0.03 | model | met |
 | irr_mismatch_stretch | >= 35 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | stretch, missed |
 | cim3_stretch | <= -50 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | stretch, missed |
 | startup | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | met |
-| cmfb_stability | >= 60 deg | 69.0 | 69.5 | 63.6 | 63.8 | extracted core | met |
-| gfsk_550k | <= -20 dBc | none | none | none | none | model | stretch, no figure |
-| gfsk_2ch | <= -20 dBm | none | none | none | none | model | stretch, no figure |
-| gfsk_3ch | <= -40 dBm | none | none | none | none | model | stretch, no figure |
-| logic_bench | <= 0 | none | n/a | n/a | n/a | RTL | no figure, pending |
-| logic_reset | <= 0 | none | n/a | n/a | n/a | RTL | no figure, pending |
-| flow_setup | >= 0 ns | none | n/a | n/a | n/a | routed generator | no figure, pending |
-| flow_hold | >= 0 ns | none | n/a | n/a | n/a | routed generator | no figure, pending |
-| flow_violations | <= 0 | none | n/a | n/a | n/a | routed generator | no figure, pending |
-| if_gate_level | >= 50 mV | 44.5 | 30.3 | 50.2 | 54.5 | extracted core | missed, pending |
+| cmfb_stability | >= 60 deg | 69.0 | 70.6 | 67.0 | 60.9 | extracted core | met |
+| gfsk_550k | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | stretch, met |
+| gfsk_2ch | <= -20 dBm | -87.2 | -92.6 | -84.9 | -84.2 | model | stretch, met |
+| gfsk_3ch | <= -40 dBm | -90.9 | -96.3 | -88.5 | -87.9 | model | stretch, met |
+| logic_bench | <= 0 | 0 | n/a | n/a | n/a | RTL | met |
+| logic_reset | <= 0 | 0 | n/a | n/a | n/a | RTL | met |
+| flow_setup | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | met |
+| flow_hold | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | met |
+| flow_violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | met |
+| if_gate_level | >= 50 mV | 44.4 | 30.3 | 50.2 | 54.5 | extracted core | missed, pending |
 | mix2:sideband | >= -12 dBm | -21.9 | -23.6 | -20.1 | -20.6 | mix2 extracted | missed, pending |
 
 <!-- make datasheet: results end -->
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 34.6 dBc (limit 25, stretch 35) and the worst carrier is -31.2 dBc (limit -25). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after two recorded attempts, and the IF row misses at tt and ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The smallest saturation margin of any mix2 device over the sampled period is 40.7 mV at tt, 37.6 mV at ss_hot, 33.7 mV at ss_cold and 46.5 mV at ff_cold (CI run of 0b02686, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.11 of mix2's DC current, against 0.034 in the first cut. The planted faults of this revision are caught: the disabled start-up device fails startup at ss_cold, and a Via2 that slipped out of its loop in layout/mix2.py fails LVS.
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 34.6 dBc (limit 25, stretch 35) and the worst carrier is -31.2 dBc (limit -25). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after two recorded attempts, and the IF row misses at tt and ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The smallest saturation margin of any mix2 device over the sampled period is 40.6 mV at tt, 37.6 mV at ss_hot, 33.6 mV at ss_cold and 46.4 mV at ff_cold (CI run of 592da9e, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.11 of mix2's DC current, against 0.034 in the first cut. The four planted faults are caught in that run: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 34.6 to 35.8 dB at every corner.
 
 The real-number model (see the model note in `doc/`) is fitted at each corner from three block runs and compared with a transistor tx run of the same corner inside the `model` bench. `make datasheet` tabulates the model bench's figures at each corner from the same run.
 
 <!-- make datasheet: model start -->
 
-The CI run of 0b02686 holds no run of the model bench, so its figures are not tabulated yet.
+Written by `make datasheet` from the model bench of the CI run of 592da9e.
+
+| Figure | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
+| --- | --- | --- | --- | --- | --- | --- |
+| Wanted sideband, model | dBm | model | -18.70 | -24.08 | -16.34 | -15.69 |
+| Wanted sideband, transistors | dBm | extracted core | -18.73 | -24.10 | -16.37 | -15.72 |
+| Image rejection, model | dBc | model | 38.99 | 37.55 | 38.14 | 41.19 |
+| Image rejection, transistors | dBc | extracted core | 37.45 | 35.47 | 36.87 | 40.10 |
+| Carrier at 2.4 GHz, model | dBc | model | -48.70 | -42.95 | -50.23 | -53.49 |
+| Carrier at 2.4 GHz, transistors | dBc | extracted core | -47.91 | -42.99 | -49.82 | -52.12 |
+| Counter-intermodulation, model | dBc | model | -43.24 | -44.29 | -42.36 | -42.53 |
+| Counter-intermodulation, transistors | dBc | extracted core | -42.88 | -43.22 | -41.48 | -42.76 |
+| GFSK record, 100 kHz at 550 kHz | dBc | model | -23.63 | -23.63 | -23.62 | -23.63 |
+| GFSK record, two channels off | dBm | model | -87.22 | -92.60 | -84.85 | -84.21 |
+| GFSK record, three or more channels off | dBm | model | -90.91 | -96.27 | -88.53 | -87.91 |
 
 <!-- make datasheet: model end -->
 
-The third planted circuit fault, mix1's Q IF pair crossed where it enters mix2_in in the top cell, leaves the block fits unchanged and fails the model's agreement by 35.0 dB at tt (scratch copy with the patch applied).
 
 ![mix2 drawn in common centroid](doc/mix2_layout.png)
 
