@@ -62,5 +62,6 @@ xtank vdd rf_p rf_n out_p out_n tank
 rloadp out_p 0 50
 rloadn out_n 0 50
 
-.option method=gear reltol=1e-4
+* Trapezoidal steps of 1/64 of an LO period, as in tx
+.option method=trap reltol=1e-4
 .end

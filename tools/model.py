@@ -22,7 +22,7 @@ MODEL = ROOT / "model"
 GENERATOR = ROOT / "rtl" / "gfsk_tx.sv"
 
 PERIOD_NS = 1e9 / spectrum.BASEBAND_HZ
-STEP = "6.5104e-12"
+STEP = "13.0208e-12"
 LO_PERIODS = 8
 MARGIN_NS = 0.5   # written ahead of the sampled window, so that it is covered whole
 

@@ -44,8 +44,8 @@ The bench is `model` in `signoff/modulator.toml` (`tools/model.py`, `make model`
 | Run | Deck | Circuit | Drive | Transient |
 |---|---|---|---|---|
 | bbgm | `benches/bbgm.sp` | bias, bbgm and copies of the 16 mix1 gates | the tx tone through 50 ohm | two baseband periods at 50 ps, the second sampled |
-| lobuf | `benches/model_lobuf.sp` | bias, lobuf, copies of the mix1 gates, mix2_in, mix2, the tank and 100 ohm | the tx LO through 50 ohm | 12 ns, then 8 LO periods sampled |
-| mix | `benches/model_mix.sp` | bias, mix1, mix2_in, mix2, the tank and 100 ohm | LO through 450 ohm and baseband through 1050 ohm, set by an AC run so that the nodes carry the levels of the two runs above | 15 ns, then one baseband period sampled |
+| lobuf | `benches/model_lobuf.sp` | bias, lobuf, copies of the mix1 gates, mix2_in, mix2, the tank and 100 ohm | the tx LO through 50 ohm | 12 ns, then 8 LO periods sampled, at 13.02 ps |
+| mix | `benches/model_mix.sp` | bias, mix1, mix2_in, mix2, the tank and 100 ohm | LO through 450 ohm and baseband through 1050 ohm, set by an AC run so that the nodes carry the levels of the two runs above | 15 ns, then one baseband period sampled, at 13.02 ps |
 | tx | `benches/tx.sp`, circuit and tran line | the whole modulator | as tx | as tx |
 
 We chose these runs for what a fit needs.
@@ -70,25 +70,13 @@ The spectrum is Welch's average of Hann windows of 3200 samples overlapping by h
 
 ## Results
 
-Each corner comes from `signoff sim signoff/modulator.toml model --corner NAME` with the drawn core extracted. The GFSK generator had not landed, so these runs used a scratch stand-in with the same interface (Gaussian BT 0.5, index 0.32, 10-bit words), and the mask figures must be taken again with the generator.
+The model's figures at every corner, next to the transistors' from the same bench, are tabulated in the datasheet and the README (section Results), written by `make datasheet` from a CI run. In the CI run of 592da9e the sideband agreed within 0.022 to 0.032 dB, and the GFSK record met every part of the in-band mask at every corner.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| sideband_error_db (row, at most 1 dB) | 0.028 | 0.021 | 0.031 | 0.032 |
-| Sideband, model and transistors (dBm) | -18.70, -18.73 | -24.08, -24.10 | -16.34, -16.37 | -15.69, -15.72 |
-| Image rejection (dBc) | 39.0, 37.5 | 37.6, 35.5 | 38.1, 36.9 | 41.2, 40.1 |
-| Carrier (dBc) | -48.7, -47.9 | -43.0, -43.0 | -50.2, -49.8 | -53.5, -52.1 |
-| Counter-intermodulation (dBc) | -43.2, -42.9 | -44.3, -43.2 | -42.4, -41.5 | -42.5, -42.8 |
-| Output at 1.2 GHz (dBm) | -84.4, -84.4 | -83.3, -83.3 | -82.8, -82.8 | -86.5, -86.3 |
-| LO at one node, lobuf run (mV) | 159.0 | 152.2 | 147.9 | 156.6 |
-| mask_550k_dbc (model) | -23.6 | -23.6 | -23.6 | -23.6 |
-| mask_2ch_dbm (model) | -88.2 | -93.6 | -85.9 | -85.2 |
-| mask_3ch_dbm (model) | -91.3 | -96.6 | -88.9 | -88.3 |
-| CPU, tx run, block runs, model runs (s) | 256, 197, 37 | 234, 177, 33 | 246, 206, 36 | 256, 200, 49 |
+- The image reads 1.1 to 2.1 dB better in the model than in the transistors, and the CIM3 0.4 to 1.1 dB better except at ff_cold (see below).
+- The mask figures settle within 0.5 dB at 4096 bits. With the ss_hot fit the three figures moved by at most 0.22 dB from 4096 to 8192 bits and 0.34 dB from 2048 to 4096 (scratch), and the bench prints the change from the first half of its record as mask_settling_db (0.26 dB at every corner in the CI run). The far channels hold the 10-bit words' quantization floor, which the bits of a longer record only average.
+- The lobuf and mix runs take trapezoidal steps of 13.02 ps, as tx does. Against gear steps of 6.51 ps this moved the agreement by at most 0.003 dB and halved the block runs' CPU time, to 114 s at tt and 120 s at ss_cold, beside 141 and 151 s for the bench's own tx run and about 45 s for the two Icarus runs (`signoff sim signoff/modulator.toml model --corner tt,ss_cold`).
 
-The bench costs about 1.9 tx runs of CPU at each corner, its own tx included. The mask figures settle within 0.5 dB at 4096 bits. With the ss_hot fit the three figures moved by at most 0.22 dB from 4096 to 8192 bits and 0.34 dB from 2048 to 4096 (scratch), and the bench prints the change from the first half of its record as mask_settling_db (0.34 dB at every corner). The far channels hold the 10-bit words' quantization floor, which the bits of a longer record only average.
-
-The planted fault of the model, mix1's Q IF pair crossed where it enters mix2_in in the top cell, leaves every block run unchanged, because each bench instantiates mix1 and mix2_in itself. The second stage then adds the Q product where it should subtract it, the products at 2 fLO cancel, and the transistors' wanted line falls to -53.7 dBm at tt while the model stays at -18.7 dBm. The agreement figure reads 35.0 dB (scratch copy with the patch applied, tt).
+The planted fault of the model, mix1's Q IF pair crossed where it enters mix2_in in the top cell, leaves every block run unchanged, because each bench instantiates mix1 and mix2_in itself. The second stage then adds the Q product where it should subtract it, the products at 2 fLO cancel, and the transistors' wanted line falls to -53.7 dBm at tt while the model stays at -18.7 dBm. The agreement figure reads 34.6 to 35.8 dB over the four corners (CI run of 592da9e, the fault's own run).
 
 ## What the model leaves out
 
