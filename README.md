@@ -24,7 +24,7 @@ The results table below is written by `make datasheet` from one finished `.ci/ru
 
 <!-- make datasheet: results start -->
 
-Written by `make datasheet` from the CI run of 592da9e. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
+Written by `make datasheet` from the CI run of d2332b2. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -58,27 +58,27 @@ Written by `make datasheet` from the CI run of 592da9e. A corner column gives th
 
 <!-- make datasheet: results end -->
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 34.6 dBc (limit 25, stretch 35) and the worst carrier is -31.2 dBc (limit -25). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after two recorded attempts, and the IF row misses at tt and ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The smallest saturation margin of any mix2 device over the sampled period is 40.6 mV at tt, 37.6 mV at ss_hot, 33.6 mV at ss_cold and 46.4 mV at ff_cold (CI run of 592da9e, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.11 of mix2's DC current, against 0.034 in the first cut. The four planted faults are caught in that run: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 34.6 to 35.8 dB at every corner.
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 34.6 dBc (limit 25, stretch 35) and the worst carrier is -31.2 dBc (limit -25). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after two recorded attempts, and the IF row misses at tt and ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The smallest saturation margin of any mix2 device over the sampled period is 40.6 mV at tt, 37.6 mV at ss_hot, 33.6 mV at ss_cold and 46.4 mV at ff_cold (CI run of d2332b2, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.11 of mix2's DC current, against 0.034 in the first cut. The four planted faults are caught in that run: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 34.6 to 35.8 dB at every corner.
 
 The real-number model (see the model note in `doc/`) is fitted at each corner from three block runs and compared with a transistor tx run of the same corner inside the `model` bench. `make datasheet` tabulates the model bench's figures at each corner from the same run.
 
 <!-- make datasheet: model start -->
 
-Written by `make datasheet` from the model bench of the CI run of 592da9e.
+Written by `make datasheet` from the model bench of the CI run of d2332b2.
 
 | Figure | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| Wanted sideband, model | dBm | model | -18.70 | -24.08 | -16.34 | -15.69 |
+| Wanted sideband, model | dBm | model | -18.70 | -24.08 | -16.34 | -15.68 |
 | Wanted sideband, transistors | dBm | extracted core | -18.73 | -24.10 | -16.37 | -15.72 |
-| Image rejection, model | dBc | model | 38.99 | 37.55 | 38.14 | 41.19 |
+| Image rejection, model | dBc | model | 38.97 | 37.53 | 38.11 | 41.16 |
 | Image rejection, transistors | dBc | extracted core | 37.45 | 35.47 | 36.87 | 40.10 |
-| Carrier at 2.4 GHz, model | dBc | model | -48.70 | -42.95 | -50.23 | -53.49 |
+| Carrier at 2.4 GHz, model | dBc | model | -48.72 | -42.96 | -50.25 | -53.52 |
 | Carrier at 2.4 GHz, transistors | dBc | extracted core | -47.91 | -42.99 | -49.82 | -52.12 |
 | Counter-intermodulation, model | dBc | model | -43.24 | -44.29 | -42.36 | -42.53 |
 | Counter-intermodulation, transistors | dBc | extracted core | -42.88 | -43.22 | -41.48 | -42.76 |
 | GFSK record, 100 kHz at 550 kHz | dBc | model | -23.63 | -23.63 | -23.62 | -23.63 |
-| GFSK record, two channels off | dBm | model | -87.22 | -92.60 | -84.85 | -84.21 |
-| GFSK record, three or more channels off | dBm | model | -90.91 | -96.27 | -88.53 | -87.91 |
+| GFSK record, two channels off | dBm | model | -87.22 | -92.59 | -84.85 | -84.21 |
+| GFSK record, three or more channels off | dBm | model | -90.90 | -96.27 | -88.53 | -87.91 |
 
 <!-- make datasheet: model end -->
 
@@ -145,7 +145,7 @@ The project needs:
 - OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys on PATH, for the generator's flow,
 - Python 3 with the packages in `requirements.txt`.
 
-A tx run takes about 2.5 CPU minutes on one thread. The whole CI run of revision 2, from a clean clone with an empty HOME, took 49.6 minutes on 8 cores (330 CPU minutes), before the tx and mix2_block benches were cut to one settling period, which a comparison at tt showed moves no figure by more than 0.01 dB. Both benches now take trapezoidal steps of twice the length, and the slow start-up ramp takes steps of 100 ns. A `signoff run` of both configurations then took 101 CPU minutes, and the estimate for CI on 8 cores is about 15 minutes (design notes, Bench run time). CI itself has not been timed since. The model bench adds 450 to 510 CPU seconds at each corner, of which its own tx run takes about half, and its planted fault reruns it at every corner.
+A tx run takes about 2.5 CPU minutes on one thread. The whole `.ci/run` of d2332b2, from a clean clone with an empty HOME, took 42.1 minutes on 8 cores, with a 300-sample mismatch run at the lowest priority beside it. That is above the 30 minutes that CI aims at. The modulator configuration spent 30 minutes on its benches and 8 minutes on its three planted faults, and the drawn core's configuration 3 minutes. signoff started the model bench 12 minutes after the first tx runs, although it heads the configuration, and the fault's rerun of it at every corner comes after all the benches, so both lie on the critical path. Each model bench run costs about 6 CPU minutes at a corner, of which its own tx run takes half. The step changes of tx, mix2_block and the start-up bench are in the design notes (section Bench run time).
 
 ## Layout of the repository
 

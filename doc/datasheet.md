@@ -34,41 +34,41 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C)
 
 ## Results
 
-Every figure in this section comes from one `.ci/run` of a clean clone of commit 592da9e (the CI run), which ran `signoff run` on both configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
+Every figure in this section comes from one `.ci/run` of a clean clone of commit d2332b2 (the CI run), which ran `signoff run` on both configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
 
 <!-- make datasheet: results start -->
 
-Written by `make datasheet` from the CI run of 592da9e. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
+Written by `make datasheet` from the CI run of d2332b2. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_tt | wanted line over the strongest other line, 2.3 to 2.5 GHz, typical | >= 20 dB | 37.4 | n/a | n/a | n/a | extracted core | CI run of 592da9e, tx | met |
-| function | wanted line over the strongest other line, 2.3 to 2.5 GHz | >= 20 dB | 37.4 | 35.5 | 36.9 | 40.1 | extracted core | CI run of 592da9e, tx | met |
-| sideband | wanted sideband into 100 ohm | >= -12 dBm | -18.7 | -24.1 | -16.4 | -15.7 | extracted core | CI run of 592da9e, tx | missed, pending |
-| irr_typ | image rejection at typical | >= 28 dBc | 37.4 | n/a | n/a | n/a | extracted core | CI run of 592da9e, tx | met |
-| irr | image rejection | >= 25 dBc | 37.4 | 35.5 | 36.9 | 40.1 | extracted core | CI run of 592da9e, tx | met |
-| irr_mismatch | image rejection, worst of 30 mismatch samples | >= 25 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | CI run of 592da9e, tx | met |
-| carrier_typ | carrier leakage at 2.4 GHz, typical | <= -30 dBc | -47.9 | n/a | n/a | n/a | extracted core | CI run of 592da9e, tx | met |
-| carrier | carrier leakage at 2.4 GHz | <= -25 dBc | -47.9 | -43.0 | -49.8 | -52.1 | extracted core | CI run of 592da9e, tx | met |
-| carrier_mismatch | carrier leakage, worst of 30 mismatch samples | <= -25 dBc | -31.2 (sample 30) | n/a | n/a | n/a | extracted core | CI run of 592da9e, tx | met |
-| cim3 | counter-intermodulation at 2 fLO - 3 fBB | <= -40 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run of 592da9e, tx | met |
-| lo_feedthrough | output at 1.2 GHz | <= -47 dBm | -84.4 | -83.3 | -82.8 | -86.4 | extracted core | CI run of 592da9e, tx | met |
-| supply_current | supply current, from the transient | <= 30 mA | 20.8 | n/a | n/a | n/a | extracted core | CI run of 592da9e, tx | met |
-| model_agreement | model's wanted sideband against the transistors at the same corner | <= 1 dB | 0.03 | 0.02 | 0.03 | 0.03 | model | CI run of 592da9e, model | met |
-| irr_mismatch_stretch | image rejection under mismatch, stretch | >= 35 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | CI run of 592da9e, tx | stretch, missed |
-| cim3_stretch | counter-intermodulation, stretch | <= -50 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run of 592da9e, tx | stretch, missed |
-| startup | bias within 2% of its final current, from the supply reaching its final value; a final current outside half to twice the design current fails | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run of 592da9e, startup | met |
-| cmfb_stability | phase margin of each common-mode loop | >= 60 deg | 69.0 | 70.6 | 67.0 | 60.9 | extracted core | CI run of 592da9e, cmfb | met |
-| gfsk_550k | GFSK record, power at 550 kHz offset | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | CI run of 592da9e, model | stretch, met |
-| gfsk_2ch | GFSK record, power two channels off | <= -20 dBm | -87.2 | -92.6 | -84.9 | -84.2 | model | CI run of 592da9e, model | stretch, met |
-| gfsk_3ch | GFSK record, power three or more channels off | <= -40 dBm | -90.9 | -96.3 | -88.5 | -87.9 | model | CI run of 592da9e, model | stretch, met |
-| logic_bench | GFSK generator self-checking bench, failures | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 592da9e, logic | met |
-| logic_reset | GFSK generator outputs unknown after reset | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 592da9e, logic | met |
-| flow_setup | worst setup slack, slow and fast corners | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | CI run of 592da9e, flow | met |
-| flow_hold | worst hold slack, slow and fast corners | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | CI run of 592da9e, flow | met |
-| flow_violations | routed GFSK generator, violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | CI run of 592da9e, flow | met |
-| if_gate_level | IF at one mix2 upper gate (bin 65), the planned 0.5 C' of differential drive | >= 50 mV | 44.4 | 30.3 | 50.2 | 54.5 | extracted core | CI run of 592da9e, tx | missed, pending |
-| mix2:sideband | wanted sideband into 100 ohm from the extracted mix2 with its coupling and tank, driven through the source impedances of mix1 and lobuf at the IF and LO levels that the modulator delivers at ss_hot | >= -12 dBm | -21.9 | -23.6 | -20.1 | -20.6 | mix2 extracted | CI run of 592da9e, mix2_block | missed, pending |
+| function_tt | wanted line over the strongest other line, 2.3 to 2.5 GHz, typical | >= 20 dB | 37.4 | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
+| function | wanted line over the strongest other line, 2.3 to 2.5 GHz | >= 20 dB | 37.4 | 35.5 | 36.9 | 40.1 | extracted core | CI run of d2332b2, tx | met |
+| sideband | wanted sideband into 100 ohm | >= -12 dBm | -18.7 | -24.1 | -16.4 | -15.7 | extracted core | CI run of d2332b2, tx | missed, pending |
+| irr_typ | image rejection at typical | >= 28 dBc | 37.4 | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
+| irr | image rejection | >= 25 dBc | 37.4 | 35.5 | 36.9 | 40.1 | extracted core | CI run of d2332b2, tx | met |
+| irr_mismatch | image rejection, worst of 30 mismatch samples | >= 25 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
+| carrier_typ | carrier leakage at 2.4 GHz, typical | <= -30 dBc | -47.9 | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
+| carrier | carrier leakage at 2.4 GHz | <= -25 dBc | -47.9 | -43.0 | -49.8 | -52.1 | extracted core | CI run of d2332b2, tx | met |
+| carrier_mismatch | carrier leakage, worst of 30 mismatch samples | <= -25 dBc | -31.2 (sample 30) | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
+| cim3 | counter-intermodulation at 2 fLO - 3 fBB | <= -40 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run of d2332b2, tx | met |
+| lo_feedthrough | output at 1.2 GHz | <= -47 dBm | -84.4 | -83.3 | -82.8 | -86.4 | extracted core | CI run of d2332b2, tx | met |
+| supply_current | supply current, from the transient | <= 30 mA | 20.8 | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
+| model_agreement | model's wanted sideband against the transistors at the same corner | <= 1 dB | 0.03 | 0.02 | 0.03 | 0.03 | model | CI run of d2332b2, model | met |
+| irr_mismatch_stretch | image rejection under mismatch, stretch | >= 35 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | stretch, missed |
+| cim3_stretch | counter-intermodulation, stretch | <= -50 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run of d2332b2, tx | stretch, missed |
+| startup | bias within 2% of its final current, from the supply reaching its final value; a final current outside half to twice the design current fails | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run of d2332b2, startup | met |
+| cmfb_stability | phase margin of each common-mode loop | >= 60 deg | 69.0 | 70.6 | 67.0 | 60.9 | extracted core | CI run of d2332b2, cmfb | met |
+| gfsk_550k | GFSK record, power at 550 kHz offset | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | CI run of d2332b2, model | stretch, met |
+| gfsk_2ch | GFSK record, power two channels off | <= -20 dBm | -87.2 | -92.6 | -84.9 | -84.2 | model | CI run of d2332b2, model | stretch, met |
+| gfsk_3ch | GFSK record, power three or more channels off | <= -40 dBm | -90.9 | -96.3 | -88.5 | -87.9 | model | CI run of d2332b2, model | stretch, met |
+| logic_bench | GFSK generator self-checking bench, failures | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of d2332b2, logic | met |
+| logic_reset | GFSK generator outputs unknown after reset | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of d2332b2, logic | met |
+| flow_setup | worst setup slack, slow and fast corners | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | CI run of d2332b2, flow | met |
+| flow_hold | worst hold slack, slow and fast corners | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | CI run of d2332b2, flow | met |
+| flow_violations | routed GFSK generator, violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | CI run of d2332b2, flow | met |
+| if_gate_level | IF at one mix2 upper gate (bin 65), the planned 0.5 C' of differential drive | >= 50 mV | 44.4 | 30.3 | 50.2 | 54.5 | extracted core | CI run of d2332b2, tx | missed, pending |
+| mix2:sideband | wanted sideband into 100 ohm from the extracted mix2 with its coupling and tank, driven through the source impedances of mix1 and lobuf at the IF and LO levels that the modulator delivers at ss_hot | >= -12 dBm | -21.9 | -23.6 | -20.1 | -20.6 | mix2 extracted | CI run of d2332b2, mix2_block | missed, pending |
 
 <!-- make datasheet: results end -->
 
@@ -82,21 +82,21 @@ The real-number model is fitted at each corner from three block runs and compare
 
 <!-- make datasheet: model start -->
 
-Written by `make datasheet` from the model bench of the CI run of 592da9e.
+Written by `make datasheet` from the model bench of the CI run of d2332b2.
 
 | Figure | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| Wanted sideband, model | dBm | model | -18.70 | -24.08 | -16.34 | -15.69 |
+| Wanted sideband, model | dBm | model | -18.70 | -24.08 | -16.34 | -15.68 |
 | Wanted sideband, transistors | dBm | extracted core | -18.73 | -24.10 | -16.37 | -15.72 |
-| Image rejection, model | dBc | model | 38.99 | 37.55 | 38.14 | 41.19 |
+| Image rejection, model | dBc | model | 38.97 | 37.53 | 38.11 | 41.16 |
 | Image rejection, transistors | dBc | extracted core | 37.45 | 35.47 | 36.87 | 40.10 |
-| Carrier at 2.4 GHz, model | dBc | model | -48.70 | -42.95 | -50.23 | -53.49 |
+| Carrier at 2.4 GHz, model | dBc | model | -48.72 | -42.96 | -50.25 | -53.52 |
 | Carrier at 2.4 GHz, transistors | dBc | extracted core | -47.91 | -42.99 | -49.82 | -52.12 |
 | Counter-intermodulation, model | dBc | model | -43.24 | -44.29 | -42.36 | -42.53 |
 | Counter-intermodulation, transistors | dBc | extracted core | -42.88 | -43.22 | -41.48 | -42.76 |
 | GFSK record, 100 kHz at 550 kHz | dBc | model | -23.63 | -23.63 | -23.62 | -23.63 |
-| GFSK record, two channels off | dBm | model | -87.22 | -92.60 | -84.85 | -84.21 |
-| GFSK record, three or more channels off | dBm | model | -90.91 | -96.27 | -88.53 | -87.91 |
+| GFSK record, two channels off | dBm | model | -87.22 | -92.59 | -84.85 | -84.21 |
+| GFSK record, three or more channels off | dBm | model | -90.90 | -96.27 | -88.53 | -87.91 |
 
 <!-- make datasheet: model end -->
 

@@ -37,7 +37,7 @@ All figures are in dBm against -12 dBm at every corner.
 - **CIM3 stops near -42.5 dBc.** The quad device's own fourth-order term sets it at 78 mV of baseband, and neither the LO, the gate network nor cut-off is involved (scratch mix1 deck, ss_cold). Holding C' near 0.2 V and the quad drains at 0.4 V or more keeps -41.5 dBc at ss_cold (CI run, tx), 1.5 dB inside the row, where the plan asked for 3 dB.
 - **C' fell to 0.13 V at ss_cold with a constant-gm tail.** The tail reference is now a Vgs across rsil, which follows the mobility, less half a constant-gm unit, and C' holds at 0.19 to 0.20 V at every corner (mix1 bench).
 - **The tail mirror ran 12% low at ss_cold.** Its drain sat at 0.24 V against 0.44 V on the reference, so a 2.3 kohm rhigh now drops the reference drain to match.
-- **The common-mode loop had 41 degrees,** crossing over at 72 MHz near poles of the tail gate line and the IF common mode (scratch). A 10 uA OTA with quarter-size output copies and 2.9 pF gives at least 69.0 degrees (CI run of 592da9e, cmfb, ff_cold).
+- **The common-mode loop had 41 degrees,** crossing over at 72 MHz near poles of the tail gate line and the IF common mode (scratch). A 10 uA OTA with quarter-size output copies and 2.9 pF gives at least 69.0 degrees (CI run of d2332b2, cmfb, ff_cold).
 - **bbgm's HD3 needs vcm1 near 0.8 V.** At tt it is -47.9 dBc at 0.70 V and -64.4 dBc at 0.80 V (scratch, ideal vcm1). vcm1 comes from a replica on a head fed mostly by constant-gm current, and stays within 0.76 to 0.82 V at the corners (scratch operating point). It falls to 0.70 V at ff, 85 C and 1.08 V, which is open (see Crossings).
 
 ## LO buffer and bias (revision 2)
@@ -73,7 +73,7 @@ The 300-sample run has not been made at this revision.
 
 ## Benches
 
-- **The loop-gain decks ran at 1.2 V at every corner.** The cmfb bench writes its decks with the corner's header first and the bench circuit after it, and the circuit's own `.param vdd=1.2` replaced the header's value, because ngspice keeps the last definition. Deck benches are not affected, since signoff sets vdd after the deck's own line. The header's parameters now follow the circuit in every deck that a command bench assembles (the shared deck helpers), and a test checks that the last vdd is the corner's. At the corners' own supplies the worst margin is 60.9 degrees, on bbgm's loop at ff_cold with the baseband pins at their crest, against 63.8 degrees at 1.2 V (CI run of 592da9e and the CI run before the fix, cmfb, ff_cold). mix1's loops hold 69.0 degrees and lobuf's 67.8 degrees there. bbgm's margin is thin at the fast corner and is left as it is.
+- **The loop-gain decks ran at 1.2 V at every corner.** The cmfb bench writes its decks with the corner's header first and the bench circuit after it, and the circuit's own `.param vdd=1.2` replaced the header's value, because ngspice keeps the last definition. Deck benches are not affected, since signoff sets vdd after the deck's own line. The header's parameters now follow the circuit in every deck that a command bench assembles (the shared deck helpers), and a test checks that the last vdd is the corner's. At the corners' own supplies the worst margin is 60.9 degrees, on bbgm's loop at ff_cold with the baseband pins at their crest, against 63.8 degrees at 1.2 V (CI run of d2332b2 and the CI run before the fix, cmfb, ff_cold). mix1's loops hold 69.0 degrees and lobuf's 67.8 degrees there. bbgm's margin is thin at the fast corner and is left as it is.
 
 ## Bench run time
 

@@ -70,13 +70,13 @@ The spectrum is Welch's average of Hann windows of 3200 samples overlapping by h
 
 ## Results
 
-The model's figures at every corner, next to the transistors' from the same bench, are tabulated in the datasheet and the README (section Results), written by `make datasheet` from a CI run. In the CI run of 592da9e the sideband agreed within 0.022 to 0.032 dB, and the GFSK record met every part of the in-band mask at every corner.
+The model's figures at every corner, next to the transistors' from the same bench, are tabulated in the datasheet and the README (section Results), written by `make datasheet` from a CI run. In the CI run of d2332b2 the sideband agreed within 0.023 to 0.035 dB, and the GFSK record met every part of the in-band mask at every corner.
 
 - The image reads 1.1 to 2.1 dB better in the model than in the transistors, and the CIM3 0.4 to 1.1 dB better, except at ff_cold where it reads 0.2 dB worse.
 - The mask figures settle within 0.5 dB at 4096 bits. With the ss_hot fit the three figures moved by at most 0.22 dB from 4096 to 8192 bits and 0.34 dB from 2048 to 4096 (scratch), and the bench prints the change from the first half of its record as mask_settling_db (0.26 dB at every corner in the CI run). The far channels hold the 10-bit words' quantization floor, which the bits of a longer record only average.
 - The lobuf and mix runs take trapezoidal steps of 13.02 ps, as tx does. Against gear steps of 6.51 ps this moved the agreement by at most 0.003 dB and halved the block runs' CPU time, to 114 s at tt and 120 s at ss_cold, beside 141 and 151 s for the bench's own tx run and about 45 s for the two Icarus runs (`signoff sim signoff/modulator.toml model --corner tt,ss_cold`).
 
-The planted fault of the model, mix1's Q IF pair crossed where it enters mix2_in in the top cell, leaves every block run unchanged, because each bench instantiates mix1 and mix2_in itself. The second stage then adds the Q product where it should subtract it, the products at 2 fLO cancel, and the transistors' wanted line falls to -53.7 dBm at tt while the model stays at -18.7 dBm. The agreement figure reads 34.6 to 35.8 dB over the four corners (CI run of 592da9e, the fault's own run).
+The planted fault of the model, mix1's Q IF pair crossed where it enters mix2_in in the top cell, leaves every block run unchanged, because each bench instantiates mix1 and mix2_in itself. The second stage then adds the Q product where it should subtract it, the products at 2 fLO cancel, and the transistors' wanted line falls to -53.7 dBm at tt while the model stays at -18.7 dBm. The agreement figure reads 34.6 to 35.8 dB over the four corners (CI run of d2332b2, the fault's own run).
 
 ## What the model leaves out
 
