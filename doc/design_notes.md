@@ -68,8 +68,15 @@ The block benches ran once at four crossings outside CI (make crossings), and th
 The 30-sample run of CI gives a worst image rejection of 34.6 dBc (sample 10) and a worst carrier of -31.2 dBc (sample 30), against 25 dBc and -25 dBc. The stretch row of 35 dBc misses by 0.4 dB.
 
 <!-- make mismatch300: start -->
-The 300-sample run has not been made at this revision.
+Written by `make mismatch300` (tools/mismatch.py) from 300 fixed-seed mismatch samples of tx at tt (`signoff sim signoff/modulator.toml tx --corner tt --samples 300`), outside CI.
+
+| Figure | Worst | Sample | Samples past the limit |
+|---|---|---|---|
+| Image rejection (dBc) | 32.55 | 146 | 0 under 25 |
+| Carrier (dBc) | -30.00 | 248 | 0 over -25 |
 <!-- make mismatch300: end -->
+
+The run used the tx bench and circuits of d2332b2. Sample 191 ran out of its 20 minutes while the run was held at the lowest priority beside a CI run, and its deck was run once more outside signoff, with the same command, models and seed that signoff had written, before tools/mismatch.py read all 300. Over 300 samples the worst image rejection is 2.1 dB below the worst of CI's 30, and every sample meets both rows.
 
 ## Benches
 
