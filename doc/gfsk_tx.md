@@ -59,6 +59,8 @@ The `logic` bench (benches/logic.sh, `make logic`) builds both testbenches with 
 - **Self-checking bench** (benches/gfsk_tx_tb.sv). tools/gfsk_reference.py writes 511 bits of PRBS9 (x^9 + x^5 + 1 from all ones) and the expected word at each of their 8192 sample times. The reference sums the exact Gaussian pulse integral over every bit, with no window and no tables. The bench runs 599 cycles, resets in the middle of a bit, then runs the whole pattern and compares every word. A word fails when I or Q is more than 1.25 LSB from the reference, when an output bit is unknown, or when data_take is out of step. data is unknown on every cycle but the take cycles.
 - **Reset test** (benches/gfsk_tx_reset_tb.sv). The registers start unknown. Reset is held for four cycles, 40 bits of fixed-seed random data follow, and reset is asserted again for three cycles in the middle of a bit. Every unknown or floating bit of data_take, i_word and q_word is counted at every cycle from the first edge with rst high until 100 cycles after the second release.
 
+The figures below are from the logic bench in the CI run of d2332b2 (RTL).
+
 | Figure | Result | Row limit |
 |---|---|---|
 | logic.failures | 0 of 8792 words | 0 |
@@ -78,6 +80,8 @@ flow/run.sh (`make flow`) runs the stock OpenROAD-flow-scripts from `$FLOW_HOME`
 - Clock tree leaves are clustered by 8 and root buffers sit 100 um apart, because the kit's Liberty allows a fanout of 8.
 - Routing tracks follow the cells' grid (0.48 um across, 0.42 um up) on Metal1 to Metal5, global routing derates every layer by 0.3, and fill uses sg13g2_fill_1 and sg13g2_fill_2 only.
 - flow/corner_slack.tcl writes the worst setup and hold slack of each corner after the final extraction. The report script takes the worse corner and fails unless both corners, the 5% derate in the final SDC and every count are present.
+
+The slacks below are from the flow bench in the CI run of d2332b2 (routed generator). The cell counts and CPU time that follow come from a `signoff sim` of the flow bench before it landed, with the same configuration.
 
 | Figure | slow | fast | Row |
 |---|---|---|---|
