@@ -76,10 +76,21 @@ layout-png: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The smaller configurations run beside the modulator's, whose runs leave cores idle near their end, and their
+# reports follow the modulator's. A configuration whose exit code is not on record fails.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || status=1; \
+	@mkdir -p build/logs; status=0; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); rm -f build/logs/$$name.log build/logs/$$name.rc; \
+		( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; \
+	echo "== $(SIGNOFF) run $(CONFIG)"; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		echo "== $(SIGNOFF) run $$config"; cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || { echo "$$config: no exit code 0 on record"; status=1; }; \
 	done; exit $$status
 
 test: pytest layout signoff

@@ -3,10 +3,10 @@
 import argparse
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -140,11 +140,17 @@ def start(folder, name, text):
     return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
-def finish(folder, name, process, log):
+def wait(name, process):
+    """Reap one child and book its CPU time under name; the exit code is returned."""
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = code = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+    return code
+
+
+def finish(folder, name, process, log):
+    code = wait(name, process)
     log.close()
-    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
     text = (folder / f"{name}.log").read_text(errors="replace")
     trouble = [line for line in text.split("\n")
                if re.match(r"\s*(Error|ERROR|Fatal)", line) or "Timestep too small" in line]
@@ -156,9 +162,13 @@ def finish(folder, name, process, log):
         raise BenchError(f"the {name} run: {error}") from None
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def stop(runs):
+    """Kill the runs that are still going, after a failure elsewhere."""
+    for process, log in runs:
+        if process.returncode is None:
+            process.kill()
+            process.wait()
+        log.close()
 
 
 def simulate(folder, name, text):
@@ -170,12 +180,17 @@ def tone_line(envelope):
 
 
 def fit_blocks(folder, header, netlist):
-    bbgm = simulate(folder, "bbgm", bbgm_deck(header, netlist))
+    # The baseband and LO runs are independent, so they run side by side
+    bbgm_run = start(folder, "bbgm", bbgm_deck(header, netlist))
+    lobuf_run = start(folder, "lobuf", lobuf_deck(header, netlist))
+    try:
+        bbgm = finish(folder, "bbgm", *bbgm_run)
+        lobuf = finish(folder, "lobuf", *lobuf_run)
+    finally:
+        stop([bbgm_run, lobuf_run])
     source = model_fit.baseband(bbgm, [f"{pin}_s" for pin in BASEBAND_PINS])
     node = model_fit.baseband(bbgm, BASEBAND_NODES)
     parameters = model_fit.fit_bbgm(source, node)
-
-    lobuf = simulate(folder, "lobuf", lobuf_deck(header, netlist))
     pins = model_fit.lo_phasors(lobuf, [f"{pin}_s" for pin in LO_PINS], LO_PERIODS)
     lo = model_fit.lo_phasors(lobuf, LO_NODES, LO_PERIODS)
     parameters.update(model_fit.fit_lobuf(pins, lo))
@@ -205,19 +220,20 @@ def plusargs(parameters):
 
 
 def icarus(folder, name, sources, arguments):
-    before = children_cpu()
     binary = folder / f"{name}.vvp"
     binary.unlink(missing_ok=True)
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], capture_output=True,
-                           text=True)
-    (folder / f"{name}.build.log").write_text(built.stdout + built.stderr)
-    if built.returncode:
-        raise BenchError(f"iverilog failed on the {name} bench: {(built.stderr or built.stdout).strip()[:300]}")
-    run = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode or re.search(r"(?m)^(FATAL|ERROR)", run.stdout + run.stderr):
-        raise BenchError(f"the {name} model run failed: {(run.stdout + run.stderr).strip()[-300:]}")
-    CPU_SECONDS[name] = children_cpu() - before
+    built = subprocess.Popen(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)],
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = built.stdout.read()
+    (folder / f"{name}.build.log").write_text(text)
+    if wait(name, built):
+        raise BenchError(f"iverilog failed on the {name} bench: {text.strip()[:300]}")
+    run = subprocess.Popen(["vvp", "-n", str(binary), *arguments], cwd=folder, stdout=subprocess.PIPE,
+                           stderr=subprocess.STDOUT, text=True)
+    text = run.stdout.read()
+    (folder / f"{name}.log").write_text(text)
+    if wait(name, run) or re.search(r"(?m)^(FATAL|ERROR)", text):
+        raise BenchError(f"the {name} model run failed: {text.strip()[-300:]}")
 
 
 def read_envelope(path, columns):
@@ -296,23 +312,22 @@ def main(argv=None):
         print(f"model: the GFSK generator {arguments.generator} is missing", file=sys.stderr)
         return 1
 
-    tx_run = None
+    tx_run = start(folder, "tx", tx_deck(header, netlist))
     try:
-        tx_run = start(folder, "tx", tx_deck(header, netlist))
         parameters, levels = fit_blocks(folder, header, netlist)
         (folder / "model.params").write_text("\n".join(plusargs(parameters)) + "\n")
+        # Both model runs need only the fit, so they run while the transistor tx run finishes
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            tone = pool.submit(model_tone, folder, parameters)
+            record = pool.submit(model_gfsk, folder, parameters, arguments.generator)
+            modelled = tone.result()
+            gfsk = record.result()
         transistors = spectrum.tx_figures(finish(folder, "tx", *tx_run))
-        tx_run = None
-        modelled = model_tone(folder, parameters)
-        gfsk = model_gfsk(folder, parameters, arguments.generator)
     except (BenchError, model_fit.FitError, spectrum.DataError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     finally:
-        if tx_run:
-            tx_run[0].kill()
-            tx_run[0].wait()
-            tx_run[1].close()
+        stop([tx_run])
 
     figures = {"sideband_error_db": abs(modelled["sideband_dbm"] - transistors["sideband_dbm"])}
     for name in DESIGN_FIGURES:
