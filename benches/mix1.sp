@@ -71,7 +71,8 @@ op
 let overdrive_v = 2*@n.xmix1.xmb1.nsg13_lv_nmos[ids]/@n.xmix1.xmb1.nsg13_lv_nmos[gm]
 let vcm1_v = v(vcm1)
 let tail_v = v(xmix1.tail)
-print overdrive_v vcm1_v tail_v
+let tail_ma = @n.xmix1.xmtail.nsg13_lv_nmos[ids]*1e3
+print overdrive_v vcm1_v tail_v tail_ma
 ac lin 1 $&flo $&flo
 let lo_open = lo_node/mag(v(loi_p))
 print lo_open
@@ -84,6 +85,20 @@ save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(gu1) v(loi_p) i(vdd_mix1)
 + @n.xmix1.xmc2.nsg13_lv_nmos[ids] @n.xmix1.xmc3.nsg13_lv_nmos[ids] @n.xmix1.xmc4.nsg13_lv_nmos[ids]
 + @n.xmix1.xmd1.nsg13_lv_nmos[ids] @n.xmix1.xmd2.nsg13_lv_nmos[ids] @n.xmix1.xmd3.nsg13_lv_nmos[ids]
 + @n.xmix1.xmd4.nsg13_lv_nmos[ids]
++ @n.xmix1.xma1.nsg13_lv_nmos[vds] @n.xmix1.xma1.nsg13_lv_nmos[vdss] @n.xmix1.xma2.nsg13_lv_nmos[vds]
++ @n.xmix1.xma2.nsg13_lv_nmos[vdss] @n.xmix1.xma3.nsg13_lv_nmos[vds] @n.xmix1.xma3.nsg13_lv_nmos[vdss]
++ @n.xmix1.xma4.nsg13_lv_nmos[vds] @n.xmix1.xma4.nsg13_lv_nmos[vdss] @n.xmix1.xmb1.nsg13_lv_nmos[vds]
++ @n.xmix1.xmb1.nsg13_lv_nmos[vdss] @n.xmix1.xmb2.nsg13_lv_nmos[vds] @n.xmix1.xmb2.nsg13_lv_nmos[vdss]
++ @n.xmix1.xmb3.nsg13_lv_nmos[vds] @n.xmix1.xmb3.nsg13_lv_nmos[vdss] @n.xmix1.xmb4.nsg13_lv_nmos[vds]
++ @n.xmix1.xmb4.nsg13_lv_nmos[vdss] @n.xmix1.xmc1.nsg13_lv_nmos[vds] @n.xmix1.xmc1.nsg13_lv_nmos[vdss]
++ @n.xmix1.xmc2.nsg13_lv_nmos[vds] @n.xmix1.xmc2.nsg13_lv_nmos[vdss] @n.xmix1.xmc3.nsg13_lv_nmos[vds]
++ @n.xmix1.xmc3.nsg13_lv_nmos[vdss] @n.xmix1.xmc4.nsg13_lv_nmos[vds] @n.xmix1.xmc4.nsg13_lv_nmos[vdss]
++ @n.xmix1.xmd1.nsg13_lv_nmos[vds] @n.xmix1.xmd1.nsg13_lv_nmos[vdss] @n.xmix1.xmd2.nsg13_lv_nmos[vds]
++ @n.xmix1.xmd2.nsg13_lv_nmos[vdss] @n.xmix1.xmd3.nsg13_lv_nmos[vds] @n.xmix1.xmd3.nsg13_lv_nmos[vdss]
++ @n.xmix1.xmd4.nsg13_lv_nmos[vds] @n.xmix1.xmd4.nsg13_lv_nmos[vdss] @n.xmix1.xmtail.nsg13_lv_nmos[vds]
++ @n.xmix1.xmtail.nsg13_lv_nmos[vdss] @n.xmix1.xmpi1.nsg13_lv_pmos[vds] @n.xmix1.xmpi1.nsg13_lv_pmos[vdss]
++ @n.xmix1.xmpi2.nsg13_lv_pmos[vds] @n.xmix1.xmpi2.nsg13_lv_pmos[vdss] @n.xmix1.xmpq1.nsg13_lv_pmos[vds]
++ @n.xmix1.xmpq1.nsg13_lv_pmos[vdss] @n.xmix1.xmpq2.nsg13_lv_pmos[vds] @n.xmix1.xmpq2.nsg13_lv_pmos[vdss]
 * Two baseband periods settle the couplings and the common-mode loops, the third is sampled
 tran 6.5104e-12 160e-9 0 6.5104e-12
 linearize
@@ -110,7 +125,31 @@ let ids_d1 = @n.xmix1.xmd1.nsg13_lv_nmos[ids]
 let ids_d2 = @n.xmix1.xmd2.nsg13_lv_nmos[ids]
 let ids_d3 = @n.xmix1.xmd3.nsg13_lv_nmos[ids]
 let ids_d4 = @n.xmix1.xmd4.nsg13_lv_nmos[ids]
+* PSP gives PMOS Vds and Vdsat as magnitudes, so one difference serves both kinds
+let sat_a1 = @n.xmix1.xma1.nsg13_lv_nmos[vds] - @n.xmix1.xma1.nsg13_lv_nmos[vdss]
+let sat_a2 = @n.xmix1.xma2.nsg13_lv_nmos[vds] - @n.xmix1.xma2.nsg13_lv_nmos[vdss]
+let sat_a3 = @n.xmix1.xma3.nsg13_lv_nmos[vds] - @n.xmix1.xma3.nsg13_lv_nmos[vdss]
+let sat_a4 = @n.xmix1.xma4.nsg13_lv_nmos[vds] - @n.xmix1.xma4.nsg13_lv_nmos[vdss]
+let sat_b1 = @n.xmix1.xmb1.nsg13_lv_nmos[vds] - @n.xmix1.xmb1.nsg13_lv_nmos[vdss]
+let sat_b2 = @n.xmix1.xmb2.nsg13_lv_nmos[vds] - @n.xmix1.xmb2.nsg13_lv_nmos[vdss]
+let sat_b3 = @n.xmix1.xmb3.nsg13_lv_nmos[vds] - @n.xmix1.xmb3.nsg13_lv_nmos[vdss]
+let sat_b4 = @n.xmix1.xmb4.nsg13_lv_nmos[vds] - @n.xmix1.xmb4.nsg13_lv_nmos[vdss]
+let sat_c1 = @n.xmix1.xmc1.nsg13_lv_nmos[vds] - @n.xmix1.xmc1.nsg13_lv_nmos[vdss]
+let sat_c2 = @n.xmix1.xmc2.nsg13_lv_nmos[vds] - @n.xmix1.xmc2.nsg13_lv_nmos[vdss]
+let sat_c3 = @n.xmix1.xmc3.nsg13_lv_nmos[vds] - @n.xmix1.xmc3.nsg13_lv_nmos[vdss]
+let sat_c4 = @n.xmix1.xmc4.nsg13_lv_nmos[vds] - @n.xmix1.xmc4.nsg13_lv_nmos[vdss]
+let sat_d1 = @n.xmix1.xmd1.nsg13_lv_nmos[vds] - @n.xmix1.xmd1.nsg13_lv_nmos[vdss]
+let sat_d2 = @n.xmix1.xmd2.nsg13_lv_nmos[vds] - @n.xmix1.xmd2.nsg13_lv_nmos[vdss]
+let sat_d3 = @n.xmix1.xmd3.nsg13_lv_nmos[vds] - @n.xmix1.xmd3.nsg13_lv_nmos[vdss]
+let sat_d4 = @n.xmix1.xmd4.nsg13_lv_nmos[vds] - @n.xmix1.xmd4.nsg13_lv_nmos[vdss]
+let sat_tail = @n.xmix1.xmtail.nsg13_lv_nmos[vds] - @n.xmix1.xmtail.nsg13_lv_nmos[vdss]
+let sat_pi1 = @n.xmix1.xmpi1.nsg13_lv_pmos[vds] - @n.xmix1.xmpi1.nsg13_lv_pmos[vdss]
+let sat_pi2 = @n.xmix1.xmpi2.nsg13_lv_pmos[vds] - @n.xmix1.xmpi2.nsg13_lv_pmos[vdss]
+let sat_pq1 = @n.xmix1.xmpq1.nsg13_lv_pmos[vds] - @n.xmix1.xmpq1.nsg13_lv_pmos[vdss]
+let sat_pq2 = @n.xmix1.xmpq2.nsg13_lv_pmos[vds] - @n.xmix1.xmpq2.nsg13_lv_pmos[vdss]
 wrdata mix1.dat ifi_p ifi_n ifq_p ifq_n gate_if lo idd ids_a1 ids_a2 ids_a3 ids_a4 ids_b1 ids_b2 ids_b3 ids_b4
 + ids_c1 ids_c2 ids_c3 ids_c4 ids_d1 ids_d2 ids_d3 ids_d4
++ sat_a1 sat_a2 sat_a3 sat_a4 sat_b1 sat_b2 sat_b3 sat_b4 sat_c1 sat_c2
++ sat_c3 sat_c4 sat_d1 sat_d2 sat_d3 sat_d4 sat_tail sat_pi1 sat_pi2 sat_pq1 sat_pq2
 .endc
 .end

@@ -16,6 +16,7 @@ POINTS = 2 * spectrum.POINTS
 SIDE_VOLTS = 0.06
 COMMON_MODE = 0.7
 DC_CURRENT = 0.5e-3
+MARGINS = {"quad": 0.15, "tail": 0.1, "source": 0.2}
 
 
 def phase(time, bin):
@@ -43,6 +44,9 @@ def record(levels=(1.0, 1.0, 1.0, 1.0), image_dbc=-40.0, cim3_dbc=-45.0, q_sign=
     swings = swings or [0.5] * len(mix1.QUAD_DEVICES)
     for name, swing in zip(mix1.QUAD_DEVICES, swings):
         columns[name] = DC_CURRENT * (1 + swing * np.cos(phase(time, 64) + 0.3))
+    for kind, names in mix1.SATURATION.items():
+        for name in names:
+            columns[name] = MARGINS[kind] + 0.02 * np.cos(phase(time, 64))
     return columns
 
 
@@ -56,6 +60,15 @@ def test_known_levels_and_lines():
     assert figures["idd_ma"] == pytest.approx(8.0, rel=1e-3)
     assert figures["if_cm_v"] == pytest.approx(COMMON_MODE, abs=1e-6)
     assert figures["min_current_ratio"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_saturation_margins_are_the_troughs_of_each_kind():
+    columns = record()
+    columns["sat_c2"] = columns["sat_c2"] - 0.05 * (1 + np.cos(phase(columns["time"], 3)))
+    figures = mix1.figures(columns)
+    assert figures["quad_margin_mv"] == pytest.approx(30.0, abs=0.1)
+    assert figures["tail_margin_mv"] == pytest.approx(80.0, abs=0.1)
+    assert figures["source_margin_mv"] == pytest.approx(180.0, abs=0.1)
 
 
 def test_swapped_quadrature_fails():

@@ -10,6 +10,12 @@ import spectrum
 
 IF_NODES = ("ifi_p", "ifi_n", "ifq_p", "ifq_n")
 QUAD_DEVICES = tuple(f"ids_{quad}{number}" for quad in "abcd" for number in range(1, 5))
+# Vds - Vdsat columns of each device kind
+SATURATION = {
+    "quad": tuple(f"sat_{quad}{number}" for quad in "abcd" for number in range(1, 5)),
+    "tail": ("sat_tail",),
+    "source": ("sat_pi1", "sat_pi2", "sat_pq1", "sat_pq2"),
+}
 IF_IMAGE = 63
 IF_COUNTER_IM3 = 61
 
@@ -31,6 +37,12 @@ def smallest_current_ratio(table):
     return min(ratios)
 
 
+def saturation_margins(table):
+    """Smallest Vds - Vdsat over one period of each device kind, in mV."""
+    return {f"{kind}_margin_mv": min(float(np.min(spectrum.one_period(table, name))) for name in names) * 1e3
+            for kind, names in SATURATION.items()}
+
+
 def figures(table):
     nodes = {name: spectrum.one_period(table, name) for name in IF_NODES}
     levels = [abs(spectrum.lines_of(samples)[spectrum.IF_LINE]) for samples in nodes.values()]
@@ -38,7 +50,7 @@ def figures(table):
     wanted = abs(if_complex[spectrum.IF_LINE])
     if not wanted > abs(if_complex[-spectrum.IF_LINE]):
         raise spectrum.DataError("the complex IF turns the wrong way, so I and Q are swapped or inverted")
-    return {
+    result = {
         "if_node_mv": min(levels) * 1e3,
         "if_gate_mv": abs(spectrum.lines_of(spectrum.one_period(table, "gate_if"))[spectrum.IF_LINE]) * 1e3,
         "image_dbc": spectrum.db(abs(if_complex[IF_IMAGE]) / wanted),
@@ -49,6 +61,8 @@ def figures(table):
         "idd_ma": float(np.mean(spectrum.one_period(table, "idd"))) * 1e3,
         "if_cm_v": float(np.mean(sum(nodes.values()))) / len(nodes),
     }
+    result.update(saturation_margins(table))
+    return result
 
 
 def main(argv=None):
