@@ -44,58 +44,58 @@ xrd1 bbq_p gd1 0 rppd w=0.5u l=19u b=0
 xrd2 bbq_n gd2 0 rppd w=0.5u l=19u b=0
 xrd3 bbq_n gd3 0 rppd w=0.5u l=19u b=0
 xrd4 bbq_p gd4 0 rppd w=0.5u l=19u b=0
-xca1 0 ga1 cap_cmim w=5.66u l=5.66u
-xca2 0 ga2 cap_cmim w=5.66u l=5.66u
-xca3 0 ga3 cap_cmim w=5.66u l=5.66u
-xca4 0 ga4 cap_cmim w=5.66u l=5.66u
-xcb1 0 gb1 cap_cmim w=5.66u l=5.66u
-xcb2 0 gb2 cap_cmim w=5.66u l=5.66u
-xcb3 0 gb3 cap_cmim w=5.66u l=5.66u
-xcb4 0 gb4 cap_cmim w=5.66u l=5.66u
-xcc1 0 gc1 cap_cmim w=5.66u l=5.66u
-xcc2 0 gc2 cap_cmim w=5.66u l=5.66u
-xcc3 0 gc3 cap_cmim w=5.66u l=5.66u
-xcc4 0 gc4 cap_cmim w=5.66u l=5.66u
-xcd1 0 gd1 cap_cmim w=5.66u l=5.66u
-xcd2 0 gd2 cap_cmim w=5.66u l=5.66u
-xcd3 0 gd3 cap_cmim w=5.66u l=5.66u
-xcd4 0 gd4 cap_cmim w=5.66u l=5.66u
-xna1 vdd ga1 cap_cmim w=3.2u l=3.2u
-xna2 vdd ga2 cap_cmim w=3.2u l=3.2u
-xna3 vdd ga3 cap_cmim w=3.2u l=3.2u
-xna4 vdd ga4 cap_cmim w=3.2u l=3.2u
-xnb1 vdd gb1 cap_cmim w=3.2u l=3.2u
-xnb2 vdd gb2 cap_cmim w=3.2u l=3.2u
-xnb3 vdd gb3 cap_cmim w=3.2u l=3.2u
-xnb4 vdd gb4 cap_cmim w=3.2u l=3.2u
-xnc1 vdd gc1 cap_cmim w=3.2u l=3.2u
-xnc2 vdd gc2 cap_cmim w=3.2u l=3.2u
-xnc3 vdd gc3 cap_cmim w=3.2u l=3.2u
-xnc4 vdd gc4 cap_cmim w=3.2u l=3.2u
-xnd1 vdd gd1 cap_cmim w=3.2u l=3.2u
-xnd2 vdd gd2 cap_cmim w=3.2u l=3.2u
-xnd3 vdd gd3 cap_cmim w=3.2u l=3.2u
-xnd4 vdd gd4 cap_cmim w=3.2u l=3.2u
-xma1 vdd ga1 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xma2 vdd ga2 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xma3 vdd ga3 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xma4 vdd ga4 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmb1 vdd gb1 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmb2 vdd gb2 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmb3 vdd gb3 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmb4 vdd gb4 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmc1 vdd gc1 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmc2 vdd gc2 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmc3 vdd gc3 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmc4 vdd gc4 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmd1 vdd gd1 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmd2 vdd gd2 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmd3 vdd gd3 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
-xmd4 vdd gd4 tail 0 sg13_lv_nmos w=32u l=0.3u ng=4
+xca1 0 ga1 cap_cmim w=7.49u l=7.49u
+xca2 0 ga2 cap_cmim w=7.49u l=7.49u
+xca3 0 ga3 cap_cmim w=7.49u l=7.49u
+xca4 0 ga4 cap_cmim w=7.49u l=7.49u
+xcb1 0 gb1 cap_cmim w=7.49u l=7.49u
+xcb2 0 gb2 cap_cmim w=7.49u l=7.49u
+xcb3 0 gb3 cap_cmim w=7.49u l=7.49u
+xcb4 0 gb4 cap_cmim w=7.49u l=7.49u
+xcc1 0 gc1 cap_cmim w=7.49u l=7.49u
+xcc2 0 gc2 cap_cmim w=7.49u l=7.49u
+xcc3 0 gc3 cap_cmim w=7.49u l=7.49u
+xcc4 0 gc4 cap_cmim w=7.49u l=7.49u
+xcd1 0 gd1 cap_cmim w=7.49u l=7.49u
+xcd2 0 gd2 cap_cmim w=7.49u l=7.49u
+xcd3 0 gd3 cap_cmim w=7.49u l=7.49u
+xcd4 0 gd4 cap_cmim w=7.49u l=7.49u
+xna1 vdd ga1 cap_cmim w=4.23u l=4.23u
+xna2 vdd ga2 cap_cmim w=4.23u l=4.23u
+xna3 vdd ga3 cap_cmim w=4.23u l=4.23u
+xna4 vdd ga4 cap_cmim w=4.23u l=4.23u
+xnb1 vdd gb1 cap_cmim w=4.23u l=4.23u
+xnb2 vdd gb2 cap_cmim w=4.23u l=4.23u
+xnb3 vdd gb3 cap_cmim w=4.23u l=4.23u
+xnb4 vdd gb4 cap_cmim w=4.23u l=4.23u
+xnc1 vdd gc1 cap_cmim w=4.23u l=4.23u
+xnc2 vdd gc2 cap_cmim w=4.23u l=4.23u
+xnc3 vdd gc3 cap_cmim w=4.23u l=4.23u
+xnc4 vdd gc4 cap_cmim w=4.23u l=4.23u
+xnd1 vdd gd1 cap_cmim w=4.23u l=4.23u
+xnd2 vdd gd2 cap_cmim w=4.23u l=4.23u
+xnd3 vdd gd3 cap_cmim w=4.23u l=4.23u
+xnd4 vdd gd4 cap_cmim w=4.23u l=4.23u
+xma1 vdd ga1 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xma2 vdd ga2 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xma3 vdd ga3 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xma4 vdd ga4 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmb1 vdd gb1 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmb2 vdd gb2 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmb3 vdd gb3 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmb4 vdd gb4 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmc1 vdd gc1 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmc2 vdd gc2 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmc3 vdd gc3 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmc4 vdd gc4 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmd1 vdd gd1 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmd2 vdd gd2 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmd3 vdd gd3 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
+xmd4 vdd gd4 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
 xmref reference_drain ib_m1 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
 xrs ib_m1 reference_drain 0 rhigh w=2u l=3u b=0
-xmtail tail ib_m1 0 0 sg13_lv_nmos w=2000u l=0.5u ng=250
-xcwt tail 0 cparasitic c=20f
+xmtail tail ib_m1 0 0 sg13_lv_nmos w=3392u l=0.5u ng=424
+xcwt tail 0 cparasitic c=26f
 xcwa1 ga1 0 cparasitic c=8f
 xcwa2 ga2 0 cparasitic c=8f
 xcwa3 ga3 0 cparasitic c=8f
