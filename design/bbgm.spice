@@ -36,7 +36,7 @@ XMPI4 mirror_ni mirror_ri vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ unit copy of t
 XMNI1 mirror_ni mirror_ni vss vss sg13_lv_nmos w=4u l=2u ng=1 $ long channel so that its Vds tracks cmfb_i, which removes most of the systematic offset
 XMNI2 cmfb_i mirror_ni vss vss sg13_lv_nmos w=4u l=2u ng=1 $ long channel so that its Vds tracks cmfb_i, which removes most of the systematic offset
 XMBI pair_i ib_bb vss vss sg13_lv_nmos w=5u l=1u ng=1 $ half of ib_bb
-XCCI cmfb_i vss cap_cmim w=25u l=25u $ 0.94 pF with the tail gates gives 64 degrees at ff_cold
+XCCI cmfb_i vss cap_cmim w=33u l=33u $ 1.64 pF with the tail gates gives 62 degrees at ff_cold
 
 * I CHANNEL WIRING
 XCWI1 bbi_p vss cparasitic c=10f $ estimated wire
@@ -74,7 +74,7 @@ XMPQ4 mirror_nq mirror_rq vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 $ copy of XMPI4
 XMNQ1 mirror_nq mirror_nq vss vss sg13_lv_nmos w=4u l=2u ng=1 $ copy of XMNI1
 XMNQ2 cmfb_q mirror_nq vss vss sg13_lv_nmos w=4u l=2u ng=1 $ copy of XMNI2
 XMBQ pair_q ib_bb vss vss sg13_lv_nmos w=5u l=1u ng=1 $ copy of XMBI
-XCCQ cmfb_q vss cap_cmim w=25u l=25u $ copy of XCCI
+XCCQ cmfb_q vss cap_cmim w=33u l=33u $ copy of XCCI
 
 * Q CHANNEL WIRING
 XCWQ1 bbq_p vss cparasitic c=10f $ estimated wire
