@@ -98,8 +98,8 @@ xmd3 vdd gd3 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
 xmd4 vdd gd4 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
 xmref reference_drain ib_m1 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
 xrs ib_m1 reference_drain 0 rhigh w=2u l=3u b=0
-xmtail tail ib_m1 0 0 sg13_lv_nmos w=2000u l=0.5u ng=250
-xcwt tail 0 cparasitic c=20f
+xmtail tail ib_m1 0 0 sg13_lv_nmos w=3392u l=0.5u ng=424
+xcwt tail 0 cparasitic c=26f
 xcwa1 ga1 0 cparasitic c=8f
 xcwa2 ga2 0 cparasitic c=8f
 xcwa3 ga3 0 cparasitic c=8f

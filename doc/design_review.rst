@@ -4,7 +4,8 @@ Design review
 The plan was read against the requirements by reviewers who had no part in it, and each fault below was shown by a
 worked case. A second reading of the plan added case 8. Cases 9 and 10 came from the first-cut simulations and are
 kept here because they change the plan's budget. Cases 11 to 15 come from the review of revision 2, and cases 16 to
-18 from building and drawing it.
+18 from building and drawing it. Cases 19 to 24 come from the review of the first form of "Revision 3: a wider first
+stage", which gave mix1 a constant-current tail and a baseband drive that rises when hot.
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +137,39 @@ kept here because they change the plan's budget. Cases 11 to 15 come from the re
      - costs cim3 there
      - Not mended. Listed in the open items.
      - the ``bbgm`` bench at the fast_hot_low and fast_wcs crossings (make crossings)
+   * - 19
+     - At ss_hot a baseband of 0.106 V at a mix1 gate (C' 0.229 V) gives about -39.2 dBc of CIM3, because mix1's own
+       term grows with nearly the fourth power of the baseband. At tt 0.09 V leaves 0.9 dB of the 3 dB aim.
+     - blocks cim3 at ss_hot
+     - The drive that rises when hot was dropped. The baseband stays at 0.08 V at a gate at every corner.
+     - row ``cim3`` at every corner; the ``mix1`` bench prints ``cim3_dbc``
+   * - 20
+     - An rsil-over-rppd gain falls only 20% at -40 C, so with a constant-current tail x + y reaches 0.76 C' at ss_cold
+       and 0.78 C' at ff_cold.
+     - blocks the swing rule at the cold corners
+     - The tail keeps following the mobility, so C' holds at 0.19 to 0.20 V at every corner.
+     - the ``mix1`` bench prints ``overdrive_v`` and ``min_current_ratio`` at every corner
+   * - 21
+     - The wider mix1 adds about 108 fF and 1.3 mS to each IF node, not 60 fF, so the IF gains 2.2 to 3.1 dB less than
+       its current.
+     - costs sideband and if_gate_level
+     - The expected figures were recomputed from a scratch mix1 bench at tt (+1.6 dB at the IF node).
+     - ``tx`` prints ``if_node_mv`` and ``if_gate_mv`` at every corner; the ``mix1`` bench
+   * - 22
+     - At ss_hot and 1.08 V a constant 13 mA tail, with its larger C' and IF swing, needs 150 to 170 mV more of the
+       stack than revision 2, which had 50 mV to spare.
+     - blocks cim3 at ss_hot
+     - The constant-current tail was dropped. mix1 scales in width at its revision-2 current density.
+     - the ``mix1`` bench's operating points at ss_hot and ss_cold
+   * - 23
+     - The threshold-referenced line does not hold within 10% over the corners (0.97 to 1.22 for rppd, 0.89 to 1.53 for
+       rsil).
+     - costs margin
+     - The line is not used for mix1.
+     - the ``bias`` bench prints each output's ratio to tt
+   * - 24
+     - 0.16 V per side at lobuf's outputs passes 0.048 V to a mix1 gate, not 0.06 V, so a plan that needs 0.06 V there
+       has to raise lobuf to 0.20 V per side.
+     - minor
+     - The LO at a mix1 gate stays where revision 2 has it, and lobuf holds 0.16 V per side under the heavier gates.
+     - the ``lobuf`` bench prints its level and HD3 with the new mix1 gates as its load

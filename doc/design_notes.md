@@ -20,6 +20,19 @@ All figures are in dBm against -12 dBm at every corner.
 - **The drawn core costs 2.4 dB at tt.** Its gate wiring adds about 30 fF to each upper gate and 45 fF to each tail gate (extraction of this revision), so the IF at an upper gate falls from 54 to 44.5 mV at tt.
 - A third attempt needs a change to the plan, which goes through a review first. The directions that the figures point to are the 9 mA left in the budget at tt (for mix1 and the mix2 tails), a baseband drive that rises at hot, and a larger LO at the mix2 tail gates.
 
+## First stage and LO buffer (revision 3)
+
+Revision 3 widens every mix1 device and coupling by 1.75 at the same current density, and lobuf drives the heavier gates. Its figures come from the mix1, lobuf, bbgm and cmfb benches at the four corners.
+
+- **The wider mix1 gains less IF than current.** The IF at an upper gate rises by 16 to 19% (52.8 mV against 44.6 mV, mix1 bench, tt) for 1.7 times the current, because each IF node gains about 108 fF of drains and 1.3 mS of device conductance.
+- **The PMOS sources lost their margin at ss_hot.** With revision 2's common-mode reference they had 36 mV at the IF crest (scratch mix1 deck, ss_hot), since the IF swing grew against the same reference. The reference now sits just below halfway, and the sources keep 67.8 mV and the quads 71.4 mV (mix1 bench, ss_hot).
+- **A tail at 1.67 times its current lowered the quads' current floor.** Their smallest current over the DC current fell to 0.1247 at tt (scratch). The tail carries 1.70 times its revision-2 current, and the ratio is 0.1275 (mix1 bench, tt).
+- **Smaller baseband resistors cost the current floor.** With 5.6 kohm from bbgm to each gate the IF rose 3.4% but the ratio fell to 0.1217 (scratch), so the resistors stay at 10 kohm and the baseband corner at a gate moves from 93 to 56 MHz.
+- **bbgm's loop fell under 60 degrees at ff_cold.** The larger gates load bbgm's outputs through those resistors, and the margin fell to 59.3 degrees (scratch cmfb deck, ff_cold). Its compensation capacitors grow from 0.94 to 1.64 pF, which gives 61.6 degrees (cmfb, ff_cold).
+- **lobuf fell 7.5 to 10% short under the heavier gates.** Its node grew from 0.48 to 0.57 pF at tt against 3.2 mS, and its level fell to 147.8, 140.3, 136.7 and 147.7 mV at tt, ss_hot, ss_cold and ff_cold (lobuf bench with the old sizes and the new load).
+- **A larger rsil load alone could not fix ss_hot.** At 840 ohm the level was 160.8 mV at tt but 148.0 mV at ss_hot and 170.1 mV at ff_cold (scratch lobuf deck), because a larger rsil helps most where rsil is lowest. lobuf now has 11% more current, 16% less degeneration and a 20% larger rsil load, and holds 157.6 to 172.6 mV over the corners at 6.6 mA (lobuf bench, tt).
+- **Less degeneration sets lobuf's current floor through HD3 at ss_cold.** Thirty units with 200 ohm gave -53.0 dBc there (scratch). Thirty-one units with 209 ohm give -54.1 dBc (lobuf bench, ss_cold).
+
 ## Second stage (revision 2)
 
 - **The upper gates hold more overlap than channel.** At L = 0.13 um the kit's gate capacitance is 1.26 fF/um in saturation, and about 0.9 fF/um of it stays with the device off (scratch characterisation, tt), so the short upper devices cut the IF node's load far less than the plan's factor of three. The contract's 130 fF then allows 45 um upper devices at about 0.5 mA each.
