@@ -24,70 +24,71 @@ The results table below is written by `make datasheet` from one finished `.ci/ru
 
 <!-- make datasheet: results start -->
 
-Written by `make datasheet` from the CI run of d2332b2. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
+Written by `make datasheet` from the CI run of ffe8201. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_tt | >= 20 dB | 37.4 | n/a | n/a | n/a | extracted core | met |
-| function | >= 20 dB | 37.4 | 35.5 | 36.9 | 40.1 | extracted core | met |
-| sideband | >= -12 dBm | -18.7 | -24.1 | -16.4 | -15.7 | extracted core | missed, pending |
-| irr_typ | >= 28 dBc | 37.4 | n/a | n/a | n/a | extracted core | met |
-| irr | >= 25 dBc | 37.4 | 35.5 | 36.9 | 40.1 | extracted core | met |
-| irr_mismatch | >= 25 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | met |
-| carrier_typ | <= -30 dBc | -47.9 | n/a | n/a | n/a | extracted core | met |
-| carrier | <= -25 dBc | -47.9 | -43.0 | -49.8 | -52.1 | extracted core | met |
-| carrier_mismatch | <= -25 dBc | -31.2 (sample 30) | n/a | n/a | n/a | extracted core | met |
-| cim3 | <= -40 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | met |
-| lo_feedthrough | <= -47 dBm | -84.4 | -83.3 | -82.8 | -86.4 | extracted core | met |
-| supply_current | <= 30 mA | 20.8 | n/a | n/a | n/a | extracted core | met |
-| model_agreement | <= 1 dB | 0.03 | 0.02 | 0.03 | 0.03 | model | met |
-| irr_mismatch_stretch | >= 35 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | stretch, missed |
-| cim3_stretch | <= -50 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | stretch, missed |
+| function_tt | >= 20 dB | 37.0 | n/a | n/a | n/a | extracted core | met |
+| function | >= 20 dB | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | met |
+| sideband | >= -12 dBm | -16.9 | -22.8 | -14.8 | -13.3 | extracted core | missed, pending |
+| irr_typ | >= 28 dBc | 37.0 | n/a | n/a | n/a | extracted core | met |
+| irr | >= 25 dBc | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | met |
+| irr_mismatch | >= 25 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | met |
+| carrier_typ | <= -30 dBc | -49.2 | n/a | n/a | n/a | extracted core | met |
+| carrier | <= -25 dBc | -49.2 | -44.3 | -50.9 | -53.0 | extracted core | met |
+| carrier_mismatch | <= -25 dBc | -34.7 (sample 30) | n/a | n/a | n/a | extracted core | met |
+| cim3 | <= -40 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | met |
+| lo_feedthrough | <= -47 dBm | -84.2 | -83.4 | -82.4 | -85.7 | extracted core | met |
+| supply_current | <= 30 mA | 26.9 | n/a | n/a | n/a | extracted core | met |
+| model_agreement | <= 1 dB | 0.06 | 0.05 | 0.07 | 0.07 | model | met |
+| irr_mismatch_stretch | >= 35 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | stretch, missed |
+| cim3_stretch | <= -50 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | stretch, missed |
 | startup | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | met |
-| cmfb_stability | >= 60 deg | 69.0 | 70.6 | 67.0 | 60.9 | extracted core | met |
+| cmfb_stability | >= 60 deg | 69.9 | 71.4 | 67.3 | 61.6 | extracted core | met |
 | gfsk_550k | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | stretch, met |
-| gfsk_2ch | <= -20 dBm | -87.2 | -92.6 | -84.9 | -84.2 | model | stretch, met |
-| gfsk_3ch | <= -40 dBm | -90.9 | -96.3 | -88.5 | -87.9 | model | stretch, met |
+| gfsk_2ch | <= -20 dBm | -85.4 | -91.2 | -83.2 | -81.7 | model | stretch, met |
+| gfsk_3ch | <= -40 dBm | -89.0 | -94.8 | -86.8 | -85.3 | model | stretch, met |
 | logic_bench | <= 0 | 0 | n/a | n/a | n/a | RTL | met |
 | logic_reset | <= 0 | 0 | n/a | n/a | n/a | RTL | met |
 | flow_setup | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | met |
 | flow_hold | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | met |
 | flow_violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | met |
-| if_gate_level | >= 50 mV | 44.4 | 30.3 | 50.2 | 54.5 | extracted core | missed, pending |
-| mix2:sideband | >= -12 dBm | -21.9 | -23.6 | -20.1 | -20.6 | mix2 extracted | missed, pending |
+| if_gate_level | >= 50 mV | 53.8 | 35.7 | 59.3 | 67.9 | extracted core | missed, pending |
+| mix2:sideband | >= -12 dBm | -21.1 | -22.7 | -19.2 | -19.8 | mix2 extracted | missed, pending |
 
 <!-- make datasheet: results end -->
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 34.6 dBc (limit 25, stretch 35) and the worst carrier is -31.2 dBc (limit -25). Over 300 samples (`make mismatch300`, outside CI) they are 32.6 dBc (sample 146) and -30.0 dBc (sample 248). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after two recorded attempts, and the IF row misses at tt and ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The smallest saturation margin of any mix2 device over the sampled period is 40.6 mV at tt, 37.6 mV at ss_hot, 33.6 mV at ss_cold and 46.4 mV at ff_cold (CI run of d2332b2, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.11 of mix2's DC current, against 0.034 in the first cut. The four planted faults are caught in that run: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 34.6 to 35.8 dB at every corner.
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 33.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -34.7 dBc (sample 30, limit -25). The 300-sample run (`make mismatch300`, outside CI) was made on revision 2 and not repeated on revision 3. It gave 32.6 dBc (sample 146) and -30.0 dBc (sample 248). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after three recorded attempts, and the IF row misses at ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The smallest saturation margin of any mix2 device over the sampled period is 38.3 mV at tt, 38.6 mV at ss_hot, 19.1 mV at ss_cold and 39.2 mV at ff_cold (CI run of ffe8201, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.14 of mix2's DC current, against 0.034 in the first cut. The four planted faults are caught in that run: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 35.0 to 36.3 dB at every corner.
 
-The sideband stands open after two recorded attempts (dBm, limit -12 at every corner):
+The sideband stands open after three recorded attempts (dBm, limit -12 at every corner):
 
 | Attempt | Netlist | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
 | 1, first cut | schematic | -19.8 | -25.2 | -17.1 | -15.5 | whole signoff run of the first cut |
 | 2, revision 2 | mix2 extracted | -18.7 | -24.1 | -16.4 | -15.7 | CI run of d2332b2, tx |
+| 3, revision 3 | mix2 extracted | -16.9 | -22.8 | -14.8 | -13.3 | CI run of ffe8201, tx |
 
-Both stages convert in proportion to the mobility, so ss_hot loses it twice, and the IF node is set by its capacitance. A third attempt needs a change to the plan, reviewed before it is built (design notes, section Sideband attempts).
+Revision 3 (a mix1 1.75 times as wide, with lobuf driving it) gained 1.3 to 2.4 dB for 6 mA. The IF node and the mix2 gates are set by their capacitance and conductance, so more width in either stage loads the same nodes, and mix1's CIM3 holds the baseband drive. We hold the row out of reach in this architecture within the 30 mA supply row (design review, cases 16 and 19 to 21, and the design notes, section Sideband attempts).
 
 The real-number model (see the model note in `doc/`) is fitted at each corner from three block runs and compared with a transistor tx run of the same corner inside the `model` bench. `make datasheet` tabulates the model bench's figures at each corner from the same run.
 
 <!-- make datasheet: model start -->
 
-Written by `make datasheet` from the model bench of the CI run of d2332b2.
+Written by `make datasheet` from the model bench of the CI run of ffe8201.
 
 | Figure | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| Wanted sideband, model | dBm | model | -18.70 | -24.08 | -16.34 | -15.68 |
-| Wanted sideband, transistors | dBm | extracted core | -18.73 | -24.10 | -16.37 | -15.72 |
-| Image rejection, model | dBc | model | 38.97 | 37.53 | 38.11 | 41.16 |
-| Image rejection, transistors | dBc | extracted core | 37.45 | 35.47 | 36.87 | 40.10 |
-| Carrier at 2.4 GHz, model | dBc | model | -48.72 | -42.96 | -50.25 | -53.52 |
-| Carrier at 2.4 GHz, transistors | dBc | extracted core | -47.91 | -42.99 | -49.82 | -52.12 |
-| Counter-intermodulation, model | dBc | model | -43.24 | -44.29 | -42.36 | -42.53 |
-| Counter-intermodulation, transistors | dBc | extracted core | -42.88 | -43.22 | -41.48 | -42.76 |
-| GFSK record, 100 kHz at 550 kHz | dBc | model | -23.63 | -23.63 | -23.62 | -23.63 |
-| GFSK record, two channels off | dBm | model | -87.22 | -92.59 | -84.85 | -84.21 |
-| GFSK record, three or more channels off | dBm | model | -90.90 | -96.27 | -88.53 | -87.91 |
+| Wanted sideband, model | dBm | model | -16.87 | -22.73 | -14.68 | -13.21 |
+| Wanted sideband, transistors | dBm | extracted core | -16.93 | -22.78 | -14.76 | -13.28 |
+| Image rejection, model | dBc | model | 38.02 | 37.11 | 36.75 | 39.74 |
+| Image rejection, transistors | dBc | extracted core | 36.97 | 35.51 | 36.23 | 39.29 |
+| Carrier at 2.4 GHz, model | dBc | model | -49.96 | -43.87 | -51.25 | -55.65 |
+| Carrier at 2.4 GHz, transistors | dBc | extracted core | -49.19 | -44.32 | -50.91 | -53.02 |
+| Counter-intermodulation, model | dBc | model | -44.60 | -46.33 | -44.58 | -43.63 |
+| Counter-intermodulation, transistors | dBc | extracted core | -43.73 | -44.27 | -42.82 | -43.53 |
+| GFSK record, 100 kHz at 550 kHz | dBc | model | -23.62 | -23.62 | -23.61 | -23.62 |
+| GFSK record, two channels off | dBm | model | -85.37 | -91.23 | -83.18 | -81.71 |
+| GFSK record, three or more channels off | dBm | model | -88.99 | -94.84 | -86.78 | -85.35 |
 
 <!-- make datasheet: model end -->
 
@@ -154,7 +155,7 @@ The project needs:
 - OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys on PATH, for the generator's flow,
 - Python 3 with the packages in `requirements.txt`.
 
-A tx run takes about 2.5 CPU minutes on one thread. The whole `.ci/run` of d2332b2, from a clean clone with an empty HOME, took 42.1 minutes on 8 cores, with a 300-sample mismatch run at the lowest priority beside it. That is above the 30 minutes that CI aims at. The modulator configuration spent 30 minutes on its benches and 8 minutes on its three planted faults, and the drawn core's configuration 3 minutes. signoff started the model bench 12 minutes after the first tx runs, although it heads the configuration, and the fault's rerun of it at every corner comes after all the benches, so both lie on the critical path. Each model bench run costs about 6 CPU minutes at a corner, of which its own tx run takes half. The step changes of tx, mix2_block and the start-up bench are in the design notes (section Bench run time).
+A tx run takes about 2.5 CPU minutes on one thread. The whole `.ci/run` of ffe8201, from a clean clone with an empty HOME and nothing else running, took 28.4 minutes on 8 cores. The modulator configuration spent 20.6 minutes on its benches and 6.5 minutes on its three planted faults, while the drawn core's configuration ran beside it. signoff starts the benches in the order of the rows of the locked limits, so the 34 tx runs come first and the flow last, and the planted model fault reruns the model bench at every corner, two at a time. The model bench runs its block fits and both model runs beside its own tx run. The step changes of tx, mix2_block and the start-up bench are in the design notes (section Bench run time).
 
 ## Layout of the repository
 
@@ -169,4 +170,4 @@ A tx run takes about 2.5 CPU minutes on one thread. The whole `.ci/run` of d2332
 | `tools/` | sideband extraction (`spectrum.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the model bench and its fits (`model.py`, `model_fit.py`), the GFSK mask figures (`mask.py`), the block benches' figures, the crossings and mismatch reports, the square-law fit (`square_law.py`), the datasheet's plots and results tables (`datasheet.py`), and the generator's reference (`gfsk_reference.py`) and flow report (`flow_report.py`) |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `doc/` | datasheet and its plots, design review, design notes, the model note, the generator's note, crossings and the layout picture |
+| `doc/` | datasheet and its plots, design review, design notes, the revision 3 plan, the model note, the generator's note, crossings and the layout picture |

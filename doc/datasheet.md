@@ -14,7 +14,7 @@ The modulator is built from sg13_lv MOS devices on a 1.2 V supply. Bias, start-u
 | lo_qp, lo_qn | input | LO, Q pair, lagging I by 90 degrees | none, AC coupled inside | 0.3 V peak differential at 1.2 GHz |
 | bb_ip, bb_in | input | baseband, I pair | 0.80 V common mode, DC coupled | 200 mV peak differential |
 | bb_qp, bb_qn | input | baseband, Q pair, lagging I by 90 degrees | 0.80 V common mode, DC coupled | 200 mV peak differential |
-| out_p, out_n | output | RF to the PA input | set by the load, AC coupled inside | -18.7 dBm into 100 ohm at tt (52 mV peak differential) |
+| out_p, out_n | output | RF to the PA input | set by the load, AC coupled inside | -16.9 dBm into 100 ohm at tt (64 mV peak differential) |
 
 With Q lagging I on both the LO and the baseband, the wanted line is the upper sideband. Swapping the two pins of either Q pair moves it to 2 fLO - fBB.
 
@@ -34,47 +34,47 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C)
 
 ## Results
 
-Every figure in this section comes from one `.ci/run` of a clean clone of commit d2332b2 (the CI run), which ran `signoff run` on both configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
+Every figure in this section comes from one `.ci/run` of a clean clone of commit ffe8201 (the CI run), which ran `signoff run` on both configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
 
 <!-- make datasheet: results start -->
 
-Written by `make datasheet` from the CI run of d2332b2. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
+Written by `make datasheet` from the CI run of ffe8201. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_tt | wanted line over the strongest other line, 2.3 to 2.5 GHz, typical | >= 20 dB | 37.4 | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
-| function | wanted line over the strongest other line, 2.3 to 2.5 GHz | >= 20 dB | 37.4 | 35.5 | 36.9 | 40.1 | extracted core | CI run of d2332b2, tx | met |
-| sideband | wanted sideband into 100 ohm | >= -12 dBm | -18.7 | -24.1 | -16.4 | -15.7 | extracted core | CI run of d2332b2, tx | missed, pending |
-| irr_typ | image rejection at typical | >= 28 dBc | 37.4 | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
-| irr | image rejection | >= 25 dBc | 37.4 | 35.5 | 36.9 | 40.1 | extracted core | CI run of d2332b2, tx | met |
-| irr_mismatch | image rejection, worst of 30 mismatch samples | >= 25 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
-| carrier_typ | carrier leakage at 2.4 GHz, typical | <= -30 dBc | -47.9 | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
-| carrier | carrier leakage at 2.4 GHz | <= -25 dBc | -47.9 | -43.0 | -49.8 | -52.1 | extracted core | CI run of d2332b2, tx | met |
-| carrier_mismatch | carrier leakage, worst of 30 mismatch samples | <= -25 dBc | -31.2 (sample 30) | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
-| cim3 | counter-intermodulation at 2 fLO - 3 fBB | <= -40 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run of d2332b2, tx | met |
-| lo_feedthrough | output at 1.2 GHz | <= -47 dBm | -84.4 | -83.3 | -82.8 | -86.4 | extracted core | CI run of d2332b2, tx | met |
-| supply_current | supply current, from the transient | <= 30 mA | 20.8 | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | met |
-| model_agreement | model's wanted sideband against the transistors at the same corner | <= 1 dB | 0.03 | 0.02 | 0.03 | 0.03 | model | CI run of d2332b2, model | met |
-| irr_mismatch_stretch | image rejection under mismatch, stretch | >= 35 dBc | 34.6 (sample 10) | n/a | n/a | n/a | extracted core | CI run of d2332b2, tx | stretch, missed |
-| cim3_stretch | counter-intermodulation, stretch | <= -50 dBc | -42.9 | -43.2 | -41.5 | -42.8 | extracted core | CI run of d2332b2, tx | stretch, missed |
-| startup | bias within 2% of its final current, from the supply reaching its final value; a final current outside half to twice the design current fails | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run of d2332b2, startup | met |
-| cmfb_stability | phase margin of each common-mode loop | >= 60 deg | 69.0 | 70.6 | 67.0 | 60.9 | extracted core | CI run of d2332b2, cmfb | met |
-| gfsk_550k | GFSK record, power at 550 kHz offset | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | CI run of d2332b2, model | stretch, met |
-| gfsk_2ch | GFSK record, power two channels off | <= -20 dBm | -87.2 | -92.6 | -84.9 | -84.2 | model | CI run of d2332b2, model | stretch, met |
-| gfsk_3ch | GFSK record, power three or more channels off | <= -40 dBm | -90.9 | -96.3 | -88.5 | -87.9 | model | CI run of d2332b2, model | stretch, met |
-| logic_bench | GFSK generator self-checking bench, failures | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of d2332b2, logic | met |
-| logic_reset | GFSK generator outputs unknown after reset | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of d2332b2, logic | met |
-| flow_setup | worst setup slack, slow and fast corners | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | CI run of d2332b2, flow | met |
-| flow_hold | worst hold slack, slow and fast corners | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | CI run of d2332b2, flow | met |
-| flow_violations | routed GFSK generator, violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | CI run of d2332b2, flow | met |
-| if_gate_level | IF at one mix2 upper gate (bin 65), the planned 0.5 C' of differential drive | >= 50 mV | 44.4 | 30.3 | 50.2 | 54.5 | extracted core | CI run of d2332b2, tx | missed, pending |
-| mix2:sideband | wanted sideband into 100 ohm from the extracted mix2 with its coupling and tank, driven through the source impedances of mix1 and lobuf at the IF and LO levels that the modulator delivers at ss_hot | >= -12 dBm | -21.9 | -23.6 | -20.1 | -20.6 | mix2 extracted | CI run of d2332b2, mix2_block | missed, pending |
+| function_tt | wanted line over the strongest other line, 2.3 to 2.5 GHz, typical | >= 20 dB | 37.0 | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
+| function | wanted line over the strongest other line, 2.3 to 2.5 GHz | >= 20 dB | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | CI run of ffe8201, tx | met |
+| sideband | wanted sideband into 100 ohm | >= -12 dBm | -16.9 | -22.8 | -14.8 | -13.3 | extracted core | CI run of ffe8201, tx | missed, pending |
+| irr_typ | image rejection at typical | >= 28 dBc | 37.0 | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
+| irr | image rejection | >= 25 dBc | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | CI run of ffe8201, tx | met |
+| irr_mismatch | image rejection, worst of 30 mismatch samples | >= 25 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
+| carrier_typ | carrier leakage at 2.4 GHz, typical | <= -30 dBc | -49.2 | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
+| carrier | carrier leakage at 2.4 GHz | <= -25 dBc | -49.2 | -44.3 | -50.9 | -53.0 | extracted core | CI run of ffe8201, tx | met |
+| carrier_mismatch | carrier leakage, worst of 30 mismatch samples | <= -25 dBc | -34.7 (sample 30) | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
+| cim3 | counter-intermodulation at 2 fLO - 3 fBB | <= -40 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | CI run of ffe8201, tx | met |
+| lo_feedthrough | output at 1.2 GHz | <= -47 dBm | -84.2 | -83.4 | -82.4 | -85.7 | extracted core | CI run of ffe8201, tx | met |
+| supply_current | supply current, from the transient | <= 30 mA | 26.9 | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
+| model_agreement | model's wanted sideband against the transistors at the same corner | <= 1 dB | 0.06 | 0.05 | 0.07 | 0.07 | model | CI run of ffe8201, model | met |
+| irr_mismatch_stretch | image rejection under mismatch, stretch | >= 35 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | stretch, missed |
+| cim3_stretch | counter-intermodulation, stretch | <= -50 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | CI run of ffe8201, tx | stretch, missed |
+| startup | bias within 2% of its final current, from the supply reaching its final value; a final current outside half to twice the design current fails | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run of ffe8201, startup | met |
+| cmfb_stability | phase margin of each common-mode loop | >= 60 deg | 69.9 | 71.4 | 67.3 | 61.6 | extracted core | CI run of ffe8201, cmfb | met |
+| gfsk_550k | GFSK record, power at 550 kHz offset | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | CI run of ffe8201, model | stretch, met |
+| gfsk_2ch | GFSK record, power two channels off | <= -20 dBm | -85.4 | -91.2 | -83.2 | -81.7 | model | CI run of ffe8201, model | stretch, met |
+| gfsk_3ch | GFSK record, power three or more channels off | <= -40 dBm | -89.0 | -94.8 | -86.8 | -85.3 | model | CI run of ffe8201, model | stretch, met |
+| logic_bench | GFSK generator self-checking bench, failures | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of ffe8201, logic | met |
+| logic_reset | GFSK generator outputs unknown after reset | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of ffe8201, logic | met |
+| flow_setup | worst setup slack, slow and fast corners | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | CI run of ffe8201, flow | met |
+| flow_hold | worst hold slack, slow and fast corners | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | CI run of ffe8201, flow | met |
+| flow_violations | routed GFSK generator, violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | CI run of ffe8201, flow | met |
+| if_gate_level | IF at one mix2 upper gate (bin 65), the planned 0.5 C' of differential drive | >= 50 mV | 53.8 | 35.7 | 59.3 | 67.9 | extracted core | CI run of ffe8201, tx | missed, pending |
+| mix2:sideband | wanted sideband into 100 ohm from the extracted mix2 with its coupling and tank, driven through the source impedances of mix1 and lobuf at the IF and LO levels that the modulator delivers at ss_hot | >= -12 dBm | -21.1 | -22.7 | -19.2 | -19.8 | mix2 extracted | CI run of ffe8201, mix2_block | missed, pending |
 
 <!-- make datasheet: results end -->
 
-The startup column gives the worse of the two ramps, which is the 10 ns ramp at every corner, because the 100 us ramp settled with the supply. The sideband and the IF row stand in `signoff/pending` with their two recorded attempts, and the design notes give the reasons (section Sideband attempts).
+The startup column gives the worse of the two ramps, which is the 10 ns ramp at every corner, because the 100 us ramp settled with the supply. The sideband and the IF row stand in `signoff/pending` with their three recorded attempts, and the design notes give the reasons (section Sideband attempts).
 
-The smallest saturation margin of any mix2 device over the sampled period is 40.6 mV at tt, 37.6 mV at ss_hot, 33.6 mV at ss_cold and 46.4 mV at ff_cold (CI run, tx, extracted core). It has no row. The worst common-mode loop is bbgm's at ff_cold with the baseband pins at their crest, 0.9 degrees inside its row.
+The smallest saturation margin of any mix2 device over the sampled period is 38.3 mV at tt, 38.6 mV at ss_hot, 19.1 mV at ss_cold and 39.2 mV at ff_cold (CI run, tx, extracted core). It has no row. The worst common-mode loop is bbgm's at ff_cold with the baseband pins at their crest, 1.6 degrees above its limit.
 
 ### Model against the transistors
 
@@ -82,21 +82,21 @@ The real-number model is fitted at each corner from three block runs and compare
 
 <!-- make datasheet: model start -->
 
-Written by `make datasheet` from the model bench of the CI run of d2332b2.
+Written by `make datasheet` from the model bench of the CI run of ffe8201.
 
 | Figure | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| Wanted sideband, model | dBm | model | -18.70 | -24.08 | -16.34 | -15.68 |
-| Wanted sideband, transistors | dBm | extracted core | -18.73 | -24.10 | -16.37 | -15.72 |
-| Image rejection, model | dBc | model | 38.97 | 37.53 | 38.11 | 41.16 |
-| Image rejection, transistors | dBc | extracted core | 37.45 | 35.47 | 36.87 | 40.10 |
-| Carrier at 2.4 GHz, model | dBc | model | -48.72 | -42.96 | -50.25 | -53.52 |
-| Carrier at 2.4 GHz, transistors | dBc | extracted core | -47.91 | -42.99 | -49.82 | -52.12 |
-| Counter-intermodulation, model | dBc | model | -43.24 | -44.29 | -42.36 | -42.53 |
-| Counter-intermodulation, transistors | dBc | extracted core | -42.88 | -43.22 | -41.48 | -42.76 |
-| GFSK record, 100 kHz at 550 kHz | dBc | model | -23.63 | -23.63 | -23.62 | -23.63 |
-| GFSK record, two channels off | dBm | model | -87.22 | -92.59 | -84.85 | -84.21 |
-| GFSK record, three or more channels off | dBm | model | -90.90 | -96.27 | -88.53 | -87.91 |
+| Wanted sideband, model | dBm | model | -16.87 | -22.73 | -14.68 | -13.21 |
+| Wanted sideband, transistors | dBm | extracted core | -16.93 | -22.78 | -14.76 | -13.28 |
+| Image rejection, model | dBc | model | 38.02 | 37.11 | 36.75 | 39.74 |
+| Image rejection, transistors | dBc | extracted core | 36.97 | 35.51 | 36.23 | 39.29 |
+| Carrier at 2.4 GHz, model | dBc | model | -49.96 | -43.87 | -51.25 | -55.65 |
+| Carrier at 2.4 GHz, transistors | dBc | extracted core | -49.19 | -44.32 | -50.91 | -53.02 |
+| Counter-intermodulation, model | dBc | model | -44.60 | -46.33 | -44.58 | -43.63 |
+| Counter-intermodulation, transistors | dBc | extracted core | -43.73 | -44.27 | -42.82 | -43.53 |
+| GFSK record, 100 kHz at 550 kHz | dBc | model | -23.62 | -23.62 | -23.61 | -23.62 |
+| GFSK record, two channels off | dBm | model | -85.37 | -91.23 | -83.18 | -81.71 |
+| GFSK record, three or more channels off | dBm | model | -88.99 | -94.84 | -86.78 | -85.35 |
 
 <!-- make datasheet: model end -->
 
@@ -104,7 +104,7 @@ Written by `make datasheet` from the model bench of the CI run of d2332b2.
 
 ![Output spectrum at tt](datasheet_spectrum.png)
 
-The spectrum is drawn by `make datasheet` (tools/datasheet.py) from the tx run at tt of the CI run, with mix2 extracted. Each stem is one bin of the coherent baseband period, 18.75 MHz apart, and the tool checks that its data gives the figures that the run printed. The IF cubic at 2456.25 MHz is -55.2 dBc and is the strongest unmarked line.
+The spectrum is drawn by `make datasheet` (tools/datasheet.py) from the tx run at tt of the CI run, with mix2 extracted. Each stem is one bin of the coherent baseband period, 18.75 MHz apart, and the tool checks that its data gives the figures that the run printed. The IF cubic at 2456.25 MHz is -50.6 dBc and is the strongest unmarked line.
 
 ### Corners
 
@@ -116,7 +116,7 @@ Drawn by `make datasheet` from the tx runs of the CI run at the four corners (va
 
 ![Image rejection and carrier over 30 mismatch samples](datasheet_mismatch.png)
 
-Drawn by `make datasheet` from the 30 fixed-seed mismatch samples of tx at tt in the CI run, with mix2 extracted. The dotted line is tt without mismatch. The worst image sample misses the 35 dBc stretch row by 0.4 dB, and the worst carrier sample has 6.2 dB of margin.
+Drawn by `make datasheet` from the 30 fixed-seed mismatch samples of tx at tt in the CI run, with mix2 extracted. The dotted line is tt without mismatch. The worst image sample misses the 35 dBc stretch row by 1.1 dB, and the worst carrier sample has 9.7 dB of margin.
 
 ### GFSK record against the in-band mask
 

@@ -4,21 +4,23 @@ Each note is a failure met while building the modulator, with its cause and what
 
 ## Sideband attempts
 
-The sideband row is open after two attempts.
+The sideband row is open after three attempts, and we hold it out of reach in this architecture within the 30 mA supply row.
 
 | Attempt | Netlist | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
 | 1, first cut | schematic | -19.8 | -25.2 | -17.1 | -15.5 | whole signoff run of the first cut |
 | 2, revision 2 | mix2 as a schematic with estimated wire loads | -16.3 | -21.0 | -14.0 | -14.3 | `signoff sim` of tx before mix2 was drawn, not reproduced by this revision |
-| 2, revision 2 | mix2 extracted | -18.7 | -24.1 | -16.4 | -15.7 | CI run, tx |
+| 2, revision 2 | mix2 extracted | -18.7 | -24.1 | -16.4 | -15.7 | CI run of d2332b2, tx |
+| 3, revision 3 | mix2 extracted | -16.9 | -22.8 | -14.8 | -13.3 | CI run of ffe8201, tx |
 
 All figures are in dBm against -12 dBm at every corner.
 
-- **Both stages convert in proportion to K.** A square-law multiplier gives sqrt(Ku Kt) v_LO v_IF in the second stage and 4 K x y in the first, so ss_hot loses the mobility twice. The IF at an upper gate is 44.5 mV at tt and 30.3 mV at ss_hot (CI run, tx), and the sideband spans 8.4 dB over the corners.
-- **The IF node is set by its capacitance.** mix1's IF node holds about 370 fF (scratch, tt), 350 ohm at 1.22 GHz, so an rsil load cannot hold the IF over temperature and more mix1 current only raises its overdrive. At the swing rule the IF current grows with mix1's current, which the 30 mA row limits.
-- **Wider upper devices do not help.** The second stage's output grows as the square root of the upper width while the IF at its gates falls with the added capacitance, and the two balance near the 45 um chosen. The contract of this revision allowed 130 fF of couplings on an IF node, so mix2 runs at 4.7 mA against the 11 mA that the plan budgeted, and the supply is 20.8 mA at tt (CI run, tx).
-- **The drawn core costs 2.4 dB at tt.** Its gate wiring adds about 30 fF to each upper gate and 45 fF to each tail gate (extraction of this revision), so the IF at an upper gate falls from 54 to 44.5 mV at tt.
-- A third attempt needs a change to the plan, which goes through a review first. The directions that the figures point to are the 9 mA left in the budget at tt (for mix1 and the mix2 tails), a baseband drive that rises at hot, and a larger LO at the mix2 tail gates.
+- **Both stages convert in proportion to K.** A square-law multiplier gives sqrt(Ku Kt) v_LO v_IF in the second stage and 4 K x y in the first, so ss_hot loses the mobility twice. The IF at an upper gate is 53.8 mV at tt and 35.7 mV at ss_hot (CI run of ffe8201, tx), and the sideband spans 9.5 dB over the corners.
+- **The IF node is set by its capacitance and conductance.** mix1's IF node held about 370 fF in revision 2, 350 ohm at 1.22 GHz, so an rsil load cannot hold the IF over temperature. At the swing rule the IF current grows with mix1's current, but the devices that carry it load the same node.
+- **Wider upper devices do not help.** The second stage's output grows as the square root of the upper width while the IF at its gates falls with the added capacitance, and the two balance near the 45 um chosen. With 130 fF of couplings allowed on an IF node mix2 runs at 4.7 mA, against the 11 mA that the plan of revision 2 budgeted.
+- **The drawn core costs 2.4 dB at tt.** Its gate wiring adds about 30 fF to each upper gate and 45 fF to each tail gate (extraction of revision 2). The kit's model also gives a device of twelve fingers (ng = 12), as the schematic draws it, about a third less gate capacitance at 1.2 GHz than the twelve single-finger devices that the extraction holds: 32 against 48.5 fF for an upper device (scratch AC deck, tt). Both add to the load of the IF node.
+- **Revision 3 gained 1.3 to 2.4 dB for 6 mA.** The plan widened mix1 by 1.75 and lobuf drove the heavier gates. Its first form also held mix1's current constant and raised the baseband drive when hot, and its review showed that this broke CIM3, the swing rule and the headroom (design review, cases 19 to 24). As built, the IF at the mix1 node rose 16 to 19% for 1.7 times the current, because the wider devices add about 108 fF and 1.3 mS to the node.
+- **Out of reach.** Every lever that remains loads a node that already sets the level. More mix1 width loads the IF node, more mix2 width loads the IF node and lobuf, a larger LO at the mix2 tails leaves the square-root law, and a larger baseband at the mix1 gates costs CIM3 by nearly its fourth power. The 3 mA left at tt would buy under 1 dB. We keep the row open with its three attempts.
 
 ## First stage and LO buffer (revision 3)
 
@@ -78,7 +80,7 @@ The block benches ran once at four crossings outside CI (make crossings), and th
 
 ## Mismatch
 
-The 30-sample run of CI gives a worst image rejection of 34.6 dBc (sample 10) and a worst carrier of -31.2 dBc (sample 30), against 25 dBc and -25 dBc. The stretch row of 35 dBc misses by 0.4 dB.
+The 30-sample run of CI gives a worst image rejection of 33.9 dBc (sample 3) and a worst carrier of -34.7 dBc (sample 30) with revision 3 (CI run of ffe8201), against 25 dBc and -25 dBc. The stretch row of 35 dBc misses by 1.1 dB. Revision 2 gave 34.6 dBc (sample 10) and -31.2 dBc (sample 30).
 
 <!-- make mismatch300: start -->
 Written by `make mismatch300` (tools/mismatch.py) from 300 fixed-seed mismatch samples of tx at tt (`signoff sim signoff/modulator.toml tx --corner tt --samples 300`), outside CI.
@@ -93,7 +95,7 @@ The run used the tx bench and circuits of d2332b2. Sample 191 ran out of its 20 
 
 ## Benches
 
-- **The loop-gain decks ran at 1.2 V at every corner.** The cmfb bench writes its decks with the corner's header first and the bench circuit after it, and the circuit's own `.param vdd=1.2` replaced the header's value, because ngspice keeps the last definition. Deck benches are not affected, since signoff sets vdd after the deck's own line. The header's parameters now follow the circuit in every deck that a command bench assembles (the shared deck helpers), and a test checks that the last vdd is the corner's. At the corners' own supplies the worst margin is 60.9 degrees, on bbgm's loop at ff_cold with the baseband pins at their crest, against 63.8 degrees at 1.2 V (CI run of d2332b2 and the CI run before the fix, cmfb, ff_cold). mix1's loops hold 69.0 degrees and lobuf's 67.8 degrees there. bbgm's margin is thin at the fast corner and is left as it is.
+- **The loop-gain decks ran at 1.2 V at every corner.** The cmfb bench writes its decks with the corner's header first and the bench circuit after it, and the circuit's own `.param vdd=1.2` replaced the header's value, because ngspice keeps the last definition. Deck benches are not affected, since signoff sets vdd after the deck's own line. The header's parameters now follow the circuit in every deck that a command bench assembles (the shared deck helpers), and a test checks that the last vdd is the corner's. At the corners' own supplies the worst margin is 60.9 degrees, on bbgm's loop at ff_cold with the baseband pins at their crest, against 63.8 degrees at 1.2 V (CI run of d2332b2 and the CI run before the fix, cmfb, ff_cold). mix1's loops hold 69.0 degrees and lobuf's 67.8 degrees there. bbgm's margin is thin at the fast corner. With revision 3's heavier mix1 gates it needs 1.64 pF and holds 61.6 degrees, while mix1's loops hold 69.8 degrees and lobuf's 66.5 degrees there (CI run of ffe8201, cmfb, ff_cold).
 
 ## Bench run time
 
@@ -147,6 +149,12 @@ The worst image rejection over the 30 samples went from 34.615 to 34.608 dBc (sa
 The two configurations took 101 CPU minutes (5654 s for the modulator, 422 s for mix2), against about 234 for the previous revision from the per-run times above. Scheduled on 8 cores from the measured per-run times, CI takes about 15 minutes. The same estimate gives 35 minutes for the previous revision, whose CI run took 56.6 minutes on a machine shared with other runs. It gives 51 minutes for the revision before the settling cut, which took 49.6 minutes in CI. The five waves of tx runs take most of it, and the planted start-up fault now adds about half a minute at the end.
 
 A model bench worth 2.5 tx runs at each of the four corners, with a planted fault that reruns it, would bring the estimate to 24 to 27 minutes. The lower figure holds when the model bench is listed ahead of tx. The fault phase is then the longest single part, because each corner's model run lasts about six minutes on one thread.
+
+### CI run of revision 3
+
+The whole `.ci/run` of ffe8201 took 28.4 minutes on 8 cores with nothing else running. The model bench now runs its baseband and LO fits side by side and both model runs beside its own tx run, the flow routes on four threads, and the drawn core's configuration runs beside the modulator's. The first tx wave then took 230 s instead of 160 s, and the flow, which signoff starts last, ran 147 s alone at the end of the modulator's benches (timestamps of that run's folders). The planted model fault reran the model bench at the four corners two at a time, which took 6.5 minutes.
+
+- **A netlist with merged fingers is not the same circuit.** Magic writes each finger of the drawn core as its own device, 320 in all, and a copy with each device's parallel fingers merged (18 devices) ran a tx run in about 60 s of CPU against 160 s. It gave 2.9 dB more sideband and 2.6 dB less image rejection at tt, and 29 mV less saturation margin (scratch). The kit's model gives a twelve-finger device the same DC current as twelve single fingers but about a third less gate capacitance at 1.2 GHz (scratch AC deck, tt). The benches keep Magic's netlist.
 
 ## First cut
 

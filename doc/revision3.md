@@ -51,3 +51,15 @@ The first form of this change gave mix1 a tail at constant current and a baseban
 | ff_cold | -14.2 | 63 |
 
 The sideband row still misses at every corner, by 2 to 11 dB, and the IF row at ss_hot. The remaining gap is set by the capacitance and conductance of the IF node and of the mix2 gates. Further width in either stage loads the same nodes, so it returns less than its share in output, and the baseband drive is held by CIM3.
+
+## Result
+
+The CI run of ffe8201 (tx, mix2 extracted) gives the figures below. The supply current at tt is 26.9 mA, CIM3 is -42.8 dBc at ss_cold and -43.5 dBc or better elsewhere, and the image rejection with no mismatch is 35.5 dBc or more at every corner.
+
+| Corner | Sideband (dBm) | IF at an upper gate (mV) |
+|---|---|---|
+| tt | -16.9 | 53.8 |
+| ss_hot | -22.8 | 35.7 |
+| ss_cold | -14.8 | 59.3 |
+| ff_cold | -13.3 | 67.9 |
+
