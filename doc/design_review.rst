@@ -104,7 +104,9 @@ stage", which gave mix1 a constant-current tail and a baseband drive that rises 
    * - 14
      - lobuf at 5 mA with the added load swings most of each side's current, and its third harmonic lands on the image.
      - costs irr margin
-     - lobuf keeps about 6 mA, with rsil AC loads over PMOS sources under one common-mode loop. HD3 is -53.0 to -59.7 dBc at the corners and -50.2 dBc at the worst crossing.
+     - lobuf keeps about 6 mA, with rsil AC loads over PMOS sources under one common-mode loop. With revision 3's
+       heavier mix1 gates it draws 6.6 mA at tt, and HD3 is -54.1 to -61.7 dBc at the corners and -53.3 dBc at the
+       worst crossing.
      - the ``lobuf`` bench prints ``hd3_dbc`` at every corner and crossing; rows ``irr``, ``irr_mismatch`` and
        ``supply_current``
    * - 15
@@ -135,7 +137,7 @@ stage", which gave mix1 a constant-current tail and a baseband drive that rises 
      - At ff, 85 C and 1.08 V, vcm1 follows the quads' threshold down to 0.70 V, and bbgm's input devices leave
        saturation at the input crest (HD3 -35.5 dBc, -31.1 dBc with wcs passives).
      - costs cim3 there
-     - Not mended. Listed in the open items.
+     - Not mended. Listed in the open items. On revision 3 HD3 is -36.3 and -31.8 dBc there.
      - the ``bbgm`` bench at the fast_hot_low and fast_wcs crossings (make crossings)
    * - 19
      - At ss_hot a baseband of 0.106 V at a mix1 gate (C' 0.229 V) gives about -39.2 dBc of CIM3, because mix1's own
@@ -153,13 +155,16 @@ stage", which gave mix1 a constant-current tail and a baseband drive that rises 
      - The wider mix1 adds about 108 fF and 1.3 mS to each IF node, not 60 fF, so the IF gains 2.2 to 3.1 dB less than
        its current.
      - costs sideband and if_gate_level
-     - The expected figures were recomputed from a scratch mix1 bench at tt (+1.6 dB at the IF node).
+     - The expected figures were recomputed from a scratch mix1 bench at tt (+1.6 dB at the IF node). As built, the IF
+       at an upper gate rose 16 to 19% at the four corners (mix1 bench).
      - ``tx`` prints ``if_node_mv`` and ``if_gate_mv`` at every corner; the ``mix1`` bench
    * - 22
      - At ss_hot and 1.08 V a constant 13 mA tail, with its larger C' and IF swing, needs 150 to 170 mV more of the
        stack than revision 2, which had 50 mV to spare.
      - blocks cim3 at ss_hot
-     - The constant-current tail was dropped. mix1 scales in width at its revision-2 current density.
+     - The constant-current tail was dropped. mix1 scales in width at its revision-2 current density, and the IF
+       common-mode reference sits just below halfway, which leaves the PMOS sources 67.8 mV and the quads 71.4 mV at
+       ss_hot.
      - the ``mix1`` bench's operating points at ss_hot and ss_cold
    * - 23
      - The threshold-referenced line does not hold within 10% over the corners (0.97 to 1.22 for rppd, 0.89 to 1.53 for

@@ -73,10 +73,11 @@ Revision 3 widens every mix1 device and coupling by 1.75 at the same current den
 
 ## Crossings
 
-The block benches ran once at four crossings outside CI (make crossings), and the table is in the crossings document. Two misses stand.
+The block benches ran once at four crossings outside CI (make crossings), on revision 3, and the table is in the crossings document. Two misses stand, as they did on revision 2.
 
-- **bbgm at fast and hot with a low supply.** At ff, 85 C and 1.08 V its HD3 is -35.5 dBc, and -31.1 dBc with wcs passives. vcm1 follows the quads' threshold down to 0.70 V there while bbgm's input devices need a higher drain at the input crest. This is listed in the open items.
-- **The IF falls further there.** mix1 delivers 40.6 and 41.5 mV at its IF node at the two fast and hot crossings, against 54.6 mV at tt (CI run, tx), which adds to the open sideband.
+- **bbgm at fast and hot with a low supply.** At ff, 85 C and 1.08 V its HD3 is -36.3 dBc, and -31.8 dBc with wcs passives (revision 2: -35.5 and -31.1 dBc). vcm1 follows the quads' threshold down to 0.70 V there while bbgm's input devices need a higher drain at the input crest. This is listed in the open items.
+- **The IF falls further there.** mix1 delivers 48.7 and 50.0 mV at its IF node at the two fast and hot crossings, against 66.2 mV at tt (CI run of ffe8201, tx), which adds to the open sideband. Revision 2 delivered 40.6 and 41.5 mV there.
+- **mix2's tails keep about 10 mV of margin there.** At those crossings the smallest saturation margin of the block alone is 11.6 and 10.5 mV, at the drive that the modulator gives at ss_hot. No row reads it.
 
 ## Mismatch
 
