@@ -88,4 +88,4 @@ The slacks below are from the flow bench in the CI run of d2332b2 (routed genera
 | setup slack (ns) | 47.55 | 48.84 | flow.setup_slack_ns, the worse corner, at least 0 |
 | hold slack (ns) | 0.568 | 0.078 | flow.hold_slack_ns, the worse corner, at least 0 |
 
-The routed layout has no violation (flow.violations = 0, limit 0). Violations add the router's DRC markers, the antenna checker's violating nets and the final maximum slew, capacitance and fanout violations. Synthesis gives 1738 cells (17,986 um2), and after the clock tree and repair the core of 59,106 um2 holds 1850 cells (18,612 um2). A run took 6.5 CPU minutes (365 s user and 27 s system, 4.3 minutes on two threads), most of it in detailed routing.
+The routed layout has no violation (flow.violations = 0, limit 0). Violations add the router's DRC markers, the antenna checker's violating nets and the final maximum slew, capacitance and fanout violations. Synthesis gives 1738 cells (17,986 um2), and after the clock tree and repair the core of 59,106 um2 holds 1850 cells (18,612 um2). A run on two threads took 6.5 CPU minutes (365 s user and 27 s system, 4.3 minutes), most of it in detailed routing. The flow now routes on four threads, and in the CI run of ffe8201 it took 4.6 minutes beside other benches, with the same slack and violation figures.
