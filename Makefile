@@ -45,8 +45,10 @@ square-law:
 	$(SIGNOFF) sim $(CONFIG) square_law --corner tt
 
 # Longer runs outside CI, whose results are committed
+# signoff sim exits non-zero while any row is missed at tt, so the report runs either way. It reads every sample's
+# figures and fails on a missing one.
 mismatch300:
-	$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 300
+	-$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 300
 	$(PYTHON) tools/mismatch.py
 
 crossings:

@@ -41,7 +41,7 @@ stage", which gave mix1 a constant-current tail and a baseband drive that rises 
      - costs carrier_mismatch
      - mix1 at L = 0.3 um, baseband at the mix1 gates raised to 0.08 V. bbgm's offset sigma is 0.84 mV, above the
        0.3 mV budget, and the row still passes at 30 samples.
-     - row ``carrier_mismatch``; a 300-sample run outside CI is not run yet
+     - row ``carrier_mismatch``; ``make mismatch300`` outside CI (worst of 300 on revision 3: -29.6 dBc, sample 156)
    * - 5
      - At ss_cold a 0.70 V baseband trough left bbgm's tail sinks under 0.1 V, and the clipped transconductance put a
        third harmonic on 2 fLO - 3 fBB.

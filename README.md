@@ -58,7 +58,7 @@ Written by `make datasheet` from the CI run of ffe8201. A corner column gives th
 
 <!-- make datasheet: results end -->
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 33.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -34.7 dBc (sample 30, limit -25). The 300-sample run (`make mismatch300`, outside CI) was made on revision 2 and not repeated on revision 3. It gave 32.6 dBc (sample 146) and -30.0 dBc (sample 248). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after three recorded attempts, and the IF row misses at ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The smallest saturation margin of any mix2 device over the sampled period is 38.3 mV at tt, 38.6 mV at ss_hot, 19.1 mV at ss_cold and 39.2 mV at ff_cold (CI run of ffe8201, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.14 of mix2's DC current, against 0.034 in the first cut. The four planted faults are caught in that run: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 35.0 to 36.3 dB at every corner.
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 33.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -34.7 dBc (sample 30, limit -25). Over 300 samples (`make mismatch300`, outside CI, on the same circuits) they are 33.6 dBc (sample 161) and -29.6 dBc (sample 156). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after three recorded attempts, and the IF row misses at ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The smallest saturation margin of any mix2 device over the sampled period is 38.3 mV at tt, 38.6 mV at ss_hot, 19.1 mV at ss_cold and 39.2 mV at ff_cold (CI run of ffe8201, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.14 of mix2's DC current, against 0.034 in the first cut. The four planted faults are caught in that run: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 35.0 to 36.3 dB at every corner.
 
 The sideband stands open after three recorded attempts (dBm, limit -12 at every corner):
 

@@ -88,11 +88,11 @@ Written by `make mismatch300` (tools/mismatch.py) from 300 fixed-seed mismatch s
 
 | Figure | Worst | Sample | Samples past the limit |
 |---|---|---|---|
-| Image rejection (dBc) | 32.55 | 146 | 0 under 25 |
-| Carrier (dBc) | -30.00 | 248 | 0 over -25 |
+| Image rejection (dBc) | 33.65 | 161 | 0 under 25 |
+| Carrier (dBc) | -29.61 | 156 | 0 over -25 |
 <!-- make mismatch300: end -->
 
-The run used the tx bench and circuits of d2332b2. Sample 191 ran out of its 20 minutes while the run was held at the lowest priority beside a CI run, and its deck was run once more outside signoff, with the same command, models and seed that signoff had written, before tools/mismatch.py read all 300. Over 300 samples the worst image rejection is 2.1 dB below the worst of CI's 30, and every sample meets both rows.
+The run used the circuits of ffe8201 (revision 3), and all 300 samples finished. Over 300 samples the worst image rejection is 0.25 dB below the worst of CI's 30 and the worst carrier 5.1 dB above it, and every sample meets both rows. 38 samples fall under the 35 dBc stretch row. Revision 2 gave 32.55 dBc (sample 146) and -30.00 dBc (sample 248) over the same seeds.
 
 ## Benches
 
