@@ -62,9 +62,10 @@ def test_known_levels_and_lines():
     assert figures["min_current_ratio"] == pytest.approx(0.5, abs=1e-3)
 
 
-def test_saturation_margins_are_the_troughs_of_each_kind():
+@pytest.mark.parametrize("lowest", ["sat_a1", "sat_c2", "sat_d4"])
+def test_saturation_margins_are_the_troughs_of_each_kind(lowest):
     columns = record()
-    columns["sat_c2"] = columns["sat_c2"] - 0.05 * (1 + np.cos(phase(columns["time"], 3)))
+    columns[lowest] = columns[lowest] - 0.05 * (1 + np.cos(phase(columns["time"], 3)))
     figures = mix1.figures(columns)
     assert figures["quad_margin_mv"] == pytest.approx(30.0, abs=0.1)
     assert figures["tail_margin_mv"] == pytest.approx(80.0, abs=0.1)
