@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import datasheet  # noqa: E402
 import spectrum  # noqa: E402
+import tx  # noqa: E402
 from tables import write  # noqa: E402
 
 PERIOD = 1 / spectrum.BASEBAND_HZ
@@ -63,7 +64,7 @@ def tree(tmp_path):
         (folder / "cells.spice").write_text(EXTRACTED)
     table = tx_table()
     write(run / "spec" / "tx" / "tt" / "tx.dat", table)
-    figures = spectrum.tx_figures(table)
+    figures = tx.figures(table)
     (run / "spec" / "tx" / "tt" / "post.log").write_text("".join(f"{name} = {value:.4f}\n" for name, value in figures.items()))
     return tmp_path
 

@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import spectrum  # noqa: E402
+import tx  # noqa: E402
 from tables import write  # noqa: E402
 
 PERIOD = 1 / spectrum.BASEBAND_HZ
@@ -43,11 +44,11 @@ def table(wave, periods=3, points=spectrum.POINTS, extra=None):
 
 
 def run(path):
-    return subprocess.run([sys.executable, str(ROOT / "tools" / "spectrum.py"), str(path)], capture_output=True, text=True)
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "tx.py"), str(path)], capture_output=True, text=True)
 
 
 def test_known_single_sideband():
-    figures = spectrum.tx_figures(table(lambda time: single_sideband(time, spurs=[(spectrum.COUNTER_IM3, -42.0)])))
+    figures = tx.figures(table(lambda time: single_sideband(time, spurs=[(spectrum.COUNTER_IM3, -42.0)])))
     wanted_dbm = 10 * math.log10(WANTED_VOLTS ** 2 / (2 * spectrum.LOAD_OHM) / 1e-3)
     assert figures["sideband_dbm"] == pytest.approx(wanted_dbm, abs=0.1)
     assert figures["irr_db"] == pytest.approx(30.0, abs=0.1)
@@ -57,13 +58,13 @@ def test_known_single_sideband():
 
 
 def test_swapped_q_reads_the_other_sideband():
-    figures = spectrum.tx_figures(table(lambda time: single_sideband(time, q_sign=-1.0)))
+    figures = tx.figures(table(lambda time: single_sideband(time, q_sign=-1.0)))
     assert figures["irr_db"] == pytest.approx(-30.0, abs=0.1)
 
 
 def test_half_amplitude_reads_six_db_lower():
-    full = spectrum.tx_figures(table(single_sideband))
-    half = spectrum.tx_figures(table(lambda time: single_sideband(time, scale=0.5)))
+    full = tx.figures(table(single_sideband))
+    half = tx.figures(table(lambda time: single_sideband(time, scale=0.5)))
     assert full["sideband_dbm"] - half["sideband_dbm"] == pytest.approx(6.02, abs=0.05)
     assert half["irr_db"] == pytest.approx(full["irr_db"], abs=0.01)
 
@@ -75,7 +76,7 @@ def test_purity_takes_the_strongest_spur_in_either_order(spurs):
         rf = 2 * np.pi * spectrum.CARRIER * spectrum.BASEBAND_HZ * time
         ssb = WANTED_VOLTS * (np.cos(rf) * np.cos(baseband) - np.sin(rf) * np.sin(baseband))
         return ssb + sum(tone(time, bin, WANTED_VOLTS * 10 ** (level / 20)) for bin, level in spurs) + 1e-6 * np.cos(rf)
-    assert spectrum.tx_figures(table(wave))["purity_db"] == pytest.approx(22.0, abs=0.1)
+    assert tx.figures(table(wave))["purity_db"] == pytest.approx(22.0, abs=0.1)
 
 
 def test_supply_current_and_design_figures():
@@ -84,7 +85,7 @@ def test_supply_current_and_design_figures():
         node = 0.07 * np.sin(2 * np.pi * spectrum.IF_LINE * spectrum.BASEBAND_HZ * time) + 0.6
         return {"idd": np.full_like(time, 0.0215), "mix2_dc": np.full_like(time, 0.0112), "gate_if": gate,
                 "node_if": node}
-    figures = spectrum.tx_figures(table(single_sideband, extra=extra))
+    figures = tx.figures(table(single_sideband, extra=extra))
     assert figures["idd_ma"] == pytest.approx(21.5, abs=0.01)
     assert figures["if_gate_mv"] == pytest.approx(30.0, abs=0.05)
     assert figures["if_node_mv"] == pytest.approx(70.0, abs=0.05)

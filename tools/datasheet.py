@@ -17,6 +17,7 @@ import matplotlib
 import numpy as np
 
 import spectrum
+import tx
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -201,7 +202,7 @@ def checked_spectrum(folder):
     folder = Path(folder)
     try:
         table = spectrum.read_table(folder / "tx.dat")
-        figures = spectrum.tx_figures(table)
+        figures = tx.figures(table)
     except spectrum.DataError as error:
         raise InputError(f"{folder}: {error}") from None
     printed = read_post(folder / "post.log")

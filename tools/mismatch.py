@@ -18,7 +18,7 @@ class MismatchError(Exception):
 
 
 def read_sample(text):
-    """Image rejection and carrier of one sample, from what tools/spectrum.py printed."""
+    """Image rejection and carrier of one sample, from what the tx post script printed."""
     found = {}
     for name, value in FIGURE.findall(text):
         try:

@@ -55,16 +55,10 @@ def load_femtofarads(table, node, current, bin):
 
 
 def figures(table, devices=DEVICES, probes=PROBES):
-    output = np.abs(spectrum.lines_of(spectrum.one_period(table, "out_p") - spectrum.one_period(table, "out_n")))
-    wanted = output[spectrum.WANTED]
-    if not wanted > 0:
-        raise spectrum.DataError("the wanted line is exactly zero")
+    result = spectrum.sideband_figures(spectrum.output_lines(table))
     readings = saturation.probe_readings(table, probes)
     margins = saturation.margins(table, devices, readings)
-    result = {
-        "sideband_dbm": spectrum.dbm(wanted),
-        "irr_db": spectrum.db(wanted / output[spectrum.IMAGE]),
-        "carrier_dbc": spectrum.db(output[spectrum.CARRIER] / wanted),
+    result.update({
         "gate_if_mv": abs(line(table, "gu1", spectrum.IF_LINE)) * 1e3,
         "gate_lo_mv": abs(spectrum.lines_of(spectrum.one_period(table, "gl1") - spectrum.one_period(table, "gl2"))
                           [spectrum.LO_LINE]) * 1e3,
@@ -74,7 +68,7 @@ def figures(table, devices=DEVICES, probes=PROBES):
         "lo_load_ff": load_femtofarads(table, "lo_node", "lo_load", spectrum.LO_LINE),
         "idd_ma": float(np.mean(spectrum.one_period(table, "idd"))) * 1e3,
         "sat_margin_mv": min(margins.values()) * 1e3,
-    }
+    })
     for kind in sorted({device.kind for device in devices}):
         result[f"sat_{kind}_mv"] = min(margins[device.name] for device in devices if device.kind == kind) * 1e3
     return result

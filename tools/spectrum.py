@@ -1,8 +1,4 @@
-#!/usr/bin/env python3
-
-import argparse
 import math
-import os
 import sys
 
 import numpy as np
@@ -79,37 +75,21 @@ def db(ratio):
     return 20 * math.log10(ratio) if ratio > 0 else -math.inf
 
 
-def tx_figures(table):
-    output = lines_of(one_period(table, "out_p") - one_period(table, "out_n"))
-    magnitude = np.abs(output)
-    wanted = magnitude[WANTED]
+def output_lines(table):
+    """Magnitude of each line of the differential output over the last whole period."""
+    return np.abs(lines_of(one_period(table, "out_p") - one_period(table, "out_n")))
+
+
+def sideband_figures(output):
+    """Wanted sideband, image rejection and carrier from the magnitudes of the output lines."""
+    wanted = output[WANTED]
     if not wanted > 0:
         raise DataError("the wanted line is exactly zero")
-    strongest = max(magnitude[bin] for bin in BAND_BINS if bin != WANTED)
-    figures = {
+    return {
         "sideband_dbm": dbm(wanted),
-        "irr_db": db(wanted / magnitude[IMAGE]),
-        "carrier_dbc": db(magnitude[CARRIER] / wanted),
-        "cim3_dbc": db(magnitude[COUNTER_IM3] / wanted),
-        "if_cubic_dbc": db(magnitude[IF_CUBIC] / wanted),
-        "lo_dbm": dbm(magnitude[LO_LINE]),
-        "purity_db": db(wanted / strongest),
+        "irr_db": db(wanted / output[IMAGE]),
+        "carrier_dbc": db(output[CARRIER] / wanted),
     }
-    if "idd" in table:
-        figures["idd_ma"] = float(np.mean(one_period(table, "idd"))) * 1e3
-    if "mix2_dc" in table:
-        load_current = wanted / LOAD_OHM
-        figures["load_ratio"] = load_current / float(np.mean(one_period(table, "mix2_dc")))
-    if "gate_if" in table:
-        figures["if_gate_mv"] = float(np.abs(lines_of(one_period(table, "gate_if"))[IF_LINE])) * 1e3
-    if "node_if" in table:
-        figures["if_node_mv"] = float(np.abs(lines_of(one_period(table, "node_if"))[IF_LINE])) * 1e3
-    if "tail_i1" in table:
-        import mix2_block
-        import saturation
-        margins = saturation.margins(table, mix2_block.DEVICES, saturation.probe_readings(table, mix2_block.PROBES))
-        figures["sat_margin_mv"] = min(margins.values()) * 1e3
-    return figures
 
 
 def print_figures(figures, program):
@@ -121,20 +101,3 @@ def print_figures(figures, program):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sideband figures of the modulator from one coherent baseband period.")
-    parser.add_argument("data", nargs="?", help="wrdata file (default: tx.dat in $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tx.dat")
-    try:
-        figures = tx_figures(read_table(path))
-    except DataError as error:
-        print(f"spectrum: {error}", file=sys.stderr)
-        return 1
-    return print_figures(figures, "spectrum")
-
-
-if __name__ == "__main__":
-    sys.exit(main())
