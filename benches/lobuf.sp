@@ -1,7 +1,8 @@
-LO buffer into copies of its mix1 and mix2_in loads, quadrature tone through 50 ohm
+LO buffer into mix1 and copies of the mix2 tail gates, quadrature tone through 50 ohm
 
 .include ../design/bias.spice
 .include ../design/lobuf.spice
+.include ../design/mix1.spice
 
 .param vdd=1.2
 .param flo=1.2e9 alo=0.15
@@ -29,93 +30,10 @@ xdut vdd_lobuf 0 lo_ip lo_in lo_qp lo_qn loi_p loi_n loq_p loq_n ib_lo lobuf
 * BBGM REFERENCE DIODE
 xbb ib_bb ib_bb 0 0 sg13_lv_nmos w=10u l=1u ng=2
 
-* MIX1 GATE COPIES
-* Sixteen gates as in mix1, each with its LO coupling, its bias resistor to vcm1 (the DC level of the
-* baseband) and its IF coupling. Drains and IF couplings go to vdd, sources to a copy of the shared tail.
-xca1 loi_p ga1 cap_cmim w=7.49u l=7.49u
-xca2 loi_n ga2 cap_cmim w=7.49u l=7.49u
-xca3 loi_p ga3 cap_cmim w=7.49u l=7.49u
-xca4 loi_n ga4 cap_cmim w=7.49u l=7.49u
-xcb1 loq_p gb1 cap_cmim w=7.49u l=7.49u
-xcb2 loq_n gb2 cap_cmim w=7.49u l=7.49u
-xcb3 loq_p gb3 cap_cmim w=7.49u l=7.49u
-xcb4 loq_n gb4 cap_cmim w=7.49u l=7.49u
-xcc1 loq_p gc1 cap_cmim w=7.49u l=7.49u
-xcc2 loq_n gc2 cap_cmim w=7.49u l=7.49u
-xcc3 loq_p gc3 cap_cmim w=7.49u l=7.49u
-xcc4 loq_n gc4 cap_cmim w=7.49u l=7.49u
-xcd1 loi_p gd1 cap_cmim w=7.49u l=7.49u
-xcd2 loi_n gd2 cap_cmim w=7.49u l=7.49u
-xcd3 loi_p gd3 cap_cmim w=7.49u l=7.49u
-xcd4 loi_n gd4 cap_cmim w=7.49u l=7.49u
-xna1 vdd ga1 cap_cmim w=4.23u l=4.23u
-xna2 vdd ga2 cap_cmim w=4.23u l=4.23u
-xna3 vdd ga3 cap_cmim w=4.23u l=4.23u
-xna4 vdd ga4 cap_cmim w=4.23u l=4.23u
-xnb1 vdd gb1 cap_cmim w=4.23u l=4.23u
-xnb2 vdd gb2 cap_cmim w=4.23u l=4.23u
-xnb3 vdd gb3 cap_cmim w=4.23u l=4.23u
-xnb4 vdd gb4 cap_cmim w=4.23u l=4.23u
-xnc1 vdd gc1 cap_cmim w=4.23u l=4.23u
-xnc2 vdd gc2 cap_cmim w=4.23u l=4.23u
-xnc3 vdd gc3 cap_cmim w=4.23u l=4.23u
-xnc4 vdd gc4 cap_cmim w=4.23u l=4.23u
-xnd1 vdd gd1 cap_cmim w=4.23u l=4.23u
-xnd2 vdd gd2 cap_cmim w=4.23u l=4.23u
-xnd3 vdd gd3 cap_cmim w=4.23u l=4.23u
-xnd4 vdd gd4 cap_cmim w=4.23u l=4.23u
-xra1 vcm1 ga1 0 rppd w=0.5u l=19u b=0
-xra2 vcm1 ga2 0 rppd w=0.5u l=19u b=0
-xra3 vcm1 ga3 0 rppd w=0.5u l=19u b=0
-xra4 vcm1 ga4 0 rppd w=0.5u l=19u b=0
-xrb1 vcm1 gb1 0 rppd w=0.5u l=19u b=0
-xrb2 vcm1 gb2 0 rppd w=0.5u l=19u b=0
-xrb3 vcm1 gb3 0 rppd w=0.5u l=19u b=0
-xrb4 vcm1 gb4 0 rppd w=0.5u l=19u b=0
-xrc1 vcm1 gc1 0 rppd w=0.5u l=19u b=0
-xrc2 vcm1 gc2 0 rppd w=0.5u l=19u b=0
-xrc3 vcm1 gc3 0 rppd w=0.5u l=19u b=0
-xrc4 vcm1 gc4 0 rppd w=0.5u l=19u b=0
-xrd1 vcm1 gd1 0 rppd w=0.5u l=19u b=0
-xrd2 vcm1 gd2 0 rppd w=0.5u l=19u b=0
-xrd3 vcm1 gd3 0 rppd w=0.5u l=19u b=0
-xrd4 vcm1 gd4 0 rppd w=0.5u l=19u b=0
-xma1 vdd ga1 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xma2 vdd ga2 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xma3 vdd ga3 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xma4 vdd ga4 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmb1 vdd gb1 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmb2 vdd gb2 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmb3 vdd gb3 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmb4 vdd gb4 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmc1 vdd gc1 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmc2 vdd gc2 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmc3 vdd gc3 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmc4 vdd gc4 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmd1 vdd gd1 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmd2 vdd gd2 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmd3 vdd gd3 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmd4 vdd gd4 tail 0 sg13_lv_nmos w=56u l=0.3u ng=7
-xmref reference_drain ib_m1 0 0 sg13_lv_nmos w=16u l=0.5u ng=2
-xrs ib_m1 reference_drain 0 rhigh w=2u l=3u b=0
-xmtail tail ib_m1 0 0 sg13_lv_nmos w=3392u l=0.5u ng=424
-xcwt tail 0 cparasitic c=26f
-xcwa1 ga1 0 cparasitic c=8f
-xcwa2 ga2 0 cparasitic c=8f
-xcwa3 ga3 0 cparasitic c=8f
-xcwa4 ga4 0 cparasitic c=8f
-xcwb1 gb1 0 cparasitic c=8f
-xcwb2 gb2 0 cparasitic c=8f
-xcwb3 gb3 0 cparasitic c=8f
-xcwb4 gb4 0 cparasitic c=8f
-xcwc1 gc1 0 cparasitic c=8f
-xcwc2 gc2 0 cparasitic c=8f
-xcwc3 gc3 0 cparasitic c=8f
-xcwc4 gc4 0 cparasitic c=8f
-xcwd1 gd1 0 cparasitic c=8f
-xcwd2 gd2 0 cparasitic c=8f
-xcwd3 gd3 0 cparasitic c=8f
-xcwd4 gd4 0 cparasitic c=8f
+* MIX1
+* The baseband ports rest on vcm1, the level that bbgm's outputs hold, and mix1 runs from the main supply.
+* The IF nodes lack mix2_in's upper-gate couplings, which only an IF would feel, and this run carries none.
+xmix1 vdd 0 loi_p loi_n loq_p loq_n vcm1 vcm1 vcm1 vcm1 ifi_p ifi_n ifq_p ifq_n ib_m1 mix1
 
 * MIX2 TAIL GATE COPIES
 * As in mix2_in and mix2, with the tail drains on vdd and the drawn core's gate wiring (extracted, tt)

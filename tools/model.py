@@ -15,6 +15,7 @@ import mask
 from decks import DeckError as BenchError, corner_parameters, logical_lines, top_cell
 import model_fit
 import spectrum
+import tx
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -94,7 +95,7 @@ def assemble(title, header, netlist, *parts, commands):
 def bbgm_deck(header, netlist):
     end = 2 * PERIOD_NS
     sources = [f"{pin}_s" for pin in BASEBAND_PINS]
-    return assemble("baseband transconductor into mix1 gate copies", header, netlist, circuit(BENCHES / "bbgm.sp"),
+    return assemble("baseband transconductor into mix1", header, netlist, circuit(BENCHES / "bbgm.sp"),
                     commands=[f"tran 50p {end:.4f}n 0 50p", *writes("bbgm", sources + list(BASEBAND_NODES))])
 
 
@@ -322,7 +323,7 @@ def main(argv=None):
             record = pool.submit(model_gfsk, folder, parameters, arguments.generator)
             modelled = tone.result()
             gfsk = record.result()
-        transistors = spectrum.tx_figures(finish(folder, "tx", *tx_run))
+        transistors = tx.figures(finish(folder, "tx", *tx_run))
     except (BenchError, model_fit.FitError, spectrum.DataError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
