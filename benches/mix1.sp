@@ -8,11 +8,12 @@ First stage with its real bias, driven as lobuf and bbgm drive it, into the real
 .include ../design/coil.spice
 
 .param vdd=1.2
-.param flo=1.2e9 fbb=18.75e6
+.param flo=1.2e9 fbb=18.75e6 fif={flo+fbb}
 * lobuf's output resistance per side. The open-circuit level alo is set before the transient so that each LO
 * node carries 0.16 V peak under its real load.
 .param rlo=450 alo=0.24 lo_node=0.16
 .csparam flo={flo}
+.csparam fif={fif}
 .csparam lo_node={lo_node}
 * bbgm's output resistance per side, and its 80 mV per side for the 200 mV differential input tone
 .param rbb=1050 abb=0.08
@@ -54,8 +55,19 @@ rbbqn bbq_n_s bbq_n {rbb}
 
 xmix1 vdd_mix1 0 loi_p loi_n loq_p loq_n bbi_p bbi_n bbq_p bbq_n ifi_p ifi_n ifq_p ifq_n ib_m1 mix1
 
+* IF SOURCE IMPEDANCE PROBES
+* The injections carry no current in the transient and are switched on only for the IF impedance run
+vifip ifi_p ifi_p_load 0
+vifin ifi_n ifi_n_load 0
+vifqp ifq_p ifq_p_load 0
+vifqn ifq_n ifq_n_load 0
+iifip 0 ifi_p dc 0 ac 0 0
+iifin 0 ifi_n dc 0 ac 0 180
+iifqp 0 ifq_p dc 0 ac 0 -90
+iifqn 0 ifq_n dc 0 ac 0 90
+
 * SECOND STAGE AND LOAD
-xmix2_in 0 ifi_p ifi_n ifq_p ifq_n loi_p loi_n loq_p loq_n vg2u vg2l gu1 gu2 gu3 gu4 gu5 gu6 gu7 gu8 gl1 gl2 gl3 gl4 mix2_in
+xmix2_in 0 ifi_p_load ifi_n_load ifq_p_load ifq_n_load loi_p loi_n loq_p loq_n vg2u vg2l gu1 gu2 gu3 gu4 gu5 gu6 gu7 gu8 gl1 gl2 gl3 gl4 mix2_in
 xmix2 vdd 0 gu1 gu2 gu3 gu4 gu5 gu6 gu7 gu8 gl1 gl2 gl3 gl4 rf_p rf_n mix2
 xtank vdd rf_p rf_n out_p out_n tank
 rloadp out_p 0 50
@@ -151,5 +163,23 @@ wrdata mix1.dat ifi_p ifi_n ifq_p ifq_n gate_if lo idd ids_a1 ids_a2 ids_a3 ids_
 + ids_c1 ids_c2 ids_c3 ids_c4 ids_d1 ids_d2 ids_d3 ids_d4
 + sat_a1 sat_a2 sat_a3 sat_a4 sat_b1 sat_b2 sat_b3 sat_b4 sat_c1 sat_c2
 + sat_c3 sat_c4 sat_d1 sat_d2 sat_d3 sat_d4 sat_tail sat_pi1 sat_pi2 sat_pq1 sat_pq2
+
+* IF SOURCE IMPEDANCE
+* Taken at the operating point with the LO off, with the IF injected at all four nodes as the real IF turns.
+* The current into mix2_in is subtracted, which leaves mix1's own output admittance per side at ifi_p.
+alter @vacip[acmag]=0
+alter @vacin[acmag]=0
+alter @vacqp[acmag]=0
+alter @vacqn[acmag]=0
+alter @iifip[acmag]=1
+alter @iifin[acmag]=1
+alter @iifqp[acmag]=1
+alter @iifqn[acmag]=1
+save i(vifip)
+ac lin 1 $&fif $&fif
+let admittance = (1 - i(vifip))/v(ifi_p)
+let if_source_ohm = 1/real(admittance)
+let if_source_ff = imag(admittance)/(2*pi*fif)*1e15
+print if_source_ohm if_source_ff
 .endc
 .end
