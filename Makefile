@@ -11,24 +11,24 @@ PDK_ROOT ?= /opt/pdk
 
 all: test
 
-# Single runs at the typical corner, figures printed
-sim:
+# Single runs at the typical corner, figures printed. The drawn mix2 is simulated extracted wherever it is
+# instantiated, and a fresh clone has no GDS, so every transistor bench draws it first.
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 0
 
-startup:
+startup: layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
-cmfb:
+cmfb: layout
 	$(SIGNOFF) sim $(CONFIG) cmfb --corner tt
 
-# The model fits its blocks, runs tx and the GFSK record, so it needs the drawn core
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 
-bias lobuf bbgm mix1:
+bias lobuf bbgm mix1: layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt
 
-mix2-block:
+mix2-block: layout
 	$(SIGNOFF) sim $(CONFIG) mix2_block --corner tt
 
 blocks: $(BLOCK_BENCHES)
@@ -41,17 +41,17 @@ flow:
 	$(SIGNOFF) sim $(CONFIG) flow --corner tt
 
 # The kit's square law at the design's lengths, for the datasheet
-square-law:
+square-law: layout
 	$(SIGNOFF) sim $(CONFIG) square_law --corner tt
 
 # Longer runs outside CI, whose results are committed
 # signoff sim exits non-zero while any row is missed at tt, so the report runs either way. It reads every sample's
 # figures and fails on a missing one.
-mismatch300:
+mismatch300: layout
 	-$(SIGNOFF) sim $(CONFIG) tx --corner tt --samples 300
 	$(PYTHON) tools/mismatch.py
 
-crossings:
+crossings: layout
 	$(PYTHON) tools/crossings.py
 
 # Datasheet plots into doc/ and the results tables of README.md and doc/datasheet.md, all from one finished signoff

@@ -25,9 +25,16 @@ def figures(table):
     # The Q input lags I by 90 degrees, so a perfect buffer gives arg(I) - arg(Q) = +90
     lag = math.degrees(cmath.phase(in_phase[LO_LINE] / quadrature[LO_LINE]))
     hd3 = max(spectrum.db(abs(pair[LO_HD3]) / abs(pair[LO_LINE])) for pair in (in_phase, quadrature))
+
+    # I + jQ turns forward. The third harmonic of a compressing pair turns backward and lands on the image.
+    forward = (in_phase[LO_LINE] + 1j * quadrature[LO_LINE]) / 2
+    backward_third = (np.conj(in_phase[LO_HD3]) + 1j * np.conj(quadrature[LO_HD3])) / 2
+    if abs(forward) < 0.25 * (abs(in_phase[LO_LINE]) + abs(quadrature[LO_LINE])):
+        raise spectrum.DataError("the LO outputs do not turn forward, so I and Q are swapped or out of quadrature")
     return {
         "level_mv": float(np.mean([abs(lines[side][LO_LINE]) for side in SIDES])) * 1e3,
         "hd3_dbc": hd3,
+        "hd3_backward_dbc": spectrum.db(abs(backward_third) / abs(forward)),
         "iq_amplitude_pct": (abs(in_phase[LO_LINE]) / abs(quadrature[LO_LINE]) - 1) * 100,
         "iq_phase_deg": (lag - 90 + 180) % 360 - 180,
         "idd_ma": float(np.mean(spectrum.one_period(table, "idd"))) * 1e3,
