@@ -5,7 +5,8 @@ The plan was read against the requirements by reviewers who had no part in it, a
 worked case. A second reading of the plan added case 8. Cases 9 and 10 came from the first-cut simulations and are
 kept here because they change the plan's budget. Cases 11 to 15 come from the review of revision 2, and cases 16 to
 18 from building and drawing it. Cases 19 to 24 come from the review of the first form of "Revision 3: a wider first
-stage", which gave mix1 a constant-current tail and a baseband drive that rises when hot.
+stage", which gave mix1 a constant-current tail and a baseband drive that rises when hot. Cases 25 to 31 come from a
+fresh reading of the landed revision 3, from a clean clone, its netlists and its tx waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -178,3 +179,60 @@ stage", which gave mix1 a constant-current tail and a baseband drive that rises 
      - minor
      - The LO at a mix1 gate stays where revision 2 has it, and lobuf holds 0.16 V per side under the heavier gates.
      - the ``lobuf`` bench prints its level and HD3 with the new mix1 gates as its load
+   * - 25
+     - The out-of-reach analysis gave the wrong reason for the LO at the mix2 tails. On the drawn core 1.5 times the
+       LO gives +3.5 dB of sideband with 31.6 dBc of image and tails 17 mV out of saturation at the LO crest, and twice
+       the LO +5.8 dB with 27.5 dBc and 74 mV. The lever is real but costs the main figure, and cannot close 10.8 dB
+       at ss_hot.
+     - the reason is wrong, the conclusion holds
+     - The sideband rows of both configurations are held out of reach with three attempt records each, and the records
+       carry the measured lever.
+     - ``signoff/attempts/sideband-3.md`` and ``mix2-sideband-3.md``, named by the locked rows; the committed sweep of
+       the tail LO on ``mix2_block`` comes with the fourth attempt
+   * - 26
+     - ``make sim``, the README's first command, stopped on a fresh clone with "there is no file build/gds/mix2.gds" at
+       every row, because only ``make model`` and ``make test`` drew the layout first.
+     - a newcomer cannot run the modulator
+     - Every target that simulates a transistor bench draws mix2 first.
+     - ``make sim`` on a fresh clone
+   * - 27
+     - signoff leaves out every bench that no row reads, so the bias, lobuf, bbgm and mix1 benches, on which the
+       crossings and the design notes rest, never ran in CI.
+     - block budgets unguarded
+     - One project row a block bench, on the figure that its part of the budget rests on: ``lobuf_hd3`` (third
+       harmonic of opposite rotation, at most -46 dBc), ``bbgm_hd3`` (at most -50 dBc), ``mix1_if_level`` (at least
+       43 mV at the IF node, the drawn core's drive), and ``bias_lo_current`` and ``bias_bb_current`` (within 20% of
+       the design current).
+     - those five rows at every corner in every CI run
+   * - 28
+     - The lobuf, model_lobuf and bbgm benches held three hand copies of mix1's gate network, and revision 3 missed one
+       copy of its tail at first. The copies also had their drains on vdd, which gave bbgm's HD3 0.5 to 1.3 dB of
+       margin that the real quad drains do not leave.
+     - a bench can drift from the circuit
+     - The three benches load their block with the real mix1.
+     - rows ``lobuf_hd3`` and ``bbgm_hd3``; row ``model_agreement``, whose fits run these decks
+   * - 29
+     - The out-of-reach list left out the LO at the mix1 gates (0.048 V), which no attempt changed. The mix1 bench
+       with 1.35 times the LO (scratch) gave 2.4 to 2.5 dB more IF at every corner with CIM3 within 0.3 dB. With smaller cascode
+       drains and a little more tail LO, tt, ss_cold and ff_cold could pass -12 dBm, while ss_hot stays near
+       -14.5 dBm (estimate).
+     - the row's best figure is not the best that the architecture gives
+     - A fourth attempt takes the levers in the order of their cost to the main figure, within 35 dBc of image with no
+       mismatch, 31 dBc at the worst of 30 samples and -42 dBc of CIM3.
+     - not covered yet: the committed sweeps of the LO at the mix1 gates and at the mix2 tails, and the fourth
+       attempt's record, come with revision 4
+   * - 30
+     - mix2_block's IF source (300 ohm with 350 fF) came from a single-device estimate, not from a bench. mix1's own
+       output at the IF line is 484 ohm with 414 fF at ss_hot, and its resistance spans 237 to 484 ohm over the
+       corners because it follows the tail current.
+     - the drawn core's row was driven through the wrong source
+     - The mix1 bench prints ``if_source_ohm`` and ``if_source_ff`` from a small-signal run at its operating point, and
+       mix2_block takes the ss_hot values, with its level set again to the 43.1 mV that tx delivers at ss_hot. The
+       block's sideband rose by about 0.2 dB at every corner.
+     - the ``mix1`` bench at every corner; row ``sideband`` of ``signoff/mix2.toml``
+   * - 31
+     - tools/spectrum.py imported the mix2_block and saturation scripts, which import it back, so the measurement
+       primitives could not be used without the block figures.
+     - minor
+     - tx has its own post script (tools/tx.py), and spectrum.py keeps the primitives.
+     - a test that imports spectrum.py and finds no block module loaded

@@ -60,13 +60,15 @@ Written by `make datasheet` from the CI run of ffe8201. A corner column gives th
 
 Over 30 fixed-seed mismatch samples at tt the worst image rejection is 33.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -34.7 dBc (sample 30, limit -25). Over 300 samples (`make mismatch300`, outside CI, on the same circuits) they are 33.6 dBc (sample 161) and -29.6 dBc (sample 156). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after three recorded attempts, and the IF row misses at ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The smallest saturation margin of any mix2 device over the sampled period is 38.3 mV at tt, 38.6 mV at ss_hot, 19.1 mV at ss_cold and 39.2 mV at ff_cold (CI run of ffe8201, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.14 of mix2's DC current, against 0.034 in the first cut. The four planted faults are caught in that run: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 35.0 to 36.3 dB at every corner.
 
-The sideband stands open after three recorded attempts (dBm, limit -12 at every corner):
+The sideband stands open after three recorded attempts (dBm, limit -12 at every corner). Each attempt has its record in `signoff/attempts/`, which the locked row names, so the row may stand unmet at a release with its best figure:
 
-| Attempt | Netlist | tt | ss_hot | ss_cold | ff_cold | Run |
-|---|---|---|---|---|---|---|
-| 1, first cut | schematic | -19.8 | -25.2 | -17.1 | -15.5 | whole signoff run of the first cut |
-| 2, revision 2 | mix2 extracted | -18.7 | -24.1 | -16.4 | -15.7 | CI run of d2332b2, tx |
-| 3, revision 3 | mix2 extracted | -16.9 | -22.8 | -14.8 | -13.3 | CI run of ffe8201, tx |
+| Attempt | Netlist | tt | ss_hot | ss_cold | ff_cold | Run | Record |
+|---|---|---|---|---|---|---|---|
+| 1, first cut | schematic | -19.8 | -25.2 | -17.1 | -15.5 | whole signoff run of the first cut (6bdfe03) | `sideband-1.md` |
+| 2, revision 2 | mix2 extracted | -18.7 | -24.1 | -16.4 | -15.7 | CI run of d2332b2, tx | `sideband-2.md` |
+| 3, revision 3 | mix2 extracted | -16.9 | -22.8 | -14.8 | -13.3 | CI run of ffe8201, tx | `sideband-3.md` |
+
+The drawn core's own sideband row (`mix2-sideband-1.md` to `-3.md`) and the IF row at the upper gates (`if-gate-level-1.md` to `-3.md`) keep three records each in the same folder.
 
 Revision 3 (a mix1 1.75 times as wide, with lobuf driving it) gained 1.3 to 2.4 dB for 6 mA. The IF node and the mix2 gates are set by their capacitance and conductance, so more width in either stage loads the same nodes, and mix1's CIM3 holds the baseband drive. We hold the row out of reach in this architecture within the 30 mA supply row (design review, cases 16 and 19 to 21, and the design notes, section Sideband attempts).
 
@@ -132,15 +134,15 @@ The test command is
 make test
 ```
 
-which runs the measurement code's tests, draws mix2 (`make layout`), and then runs `signoff run` on each configuration in `signoff/`: `modulator.toml` (kind models, every row of the specification) and `mix2.toml` (kind analog, the drawn core's DRC, LVS, extraction and its own row). `.ci/run` installs what these use (pinned Python packages in `build/venv`, and make, patch, ngspice, KLayout and Icarus Verilog from Debian where they are missing) and then runs `make test`.
+which runs the measurement code's tests, draws mix2 (`make layout`), and then runs `signoff run` on each configuration in `signoff/`: `modulator.toml` (kind models, every row of the specification and one row for each block bench) and `mix2.toml` (kind analog, the drawn core's DRC, LVS, extraction and its own row). `.ci/run` installs what these use (pinned Python packages in `build/venv`, and make, patch, ngspice, KLayout and Icarus Verilog from Debian where they are missing) and then runs `make test`.
 
 | Target | What it runs |
 |---|---|
-| `make sim` | tx at tt, figures printed |
+| `make sim` | tx at tt, figures printed; like every target that runs a transistor bench, it draws mix2 first |
 | `make startup`, `make cmfb` | the start-up and loop-gain benches at tt |
 | `make model` | the model bench at tt: block runs, fit, a transistor tx run and the GFSK record |
 | `make logic`, `make flow` | the GFSK generator's Icarus benches, and its OpenROAD flow with the slack and violation counts |
-| `make bias`, `make lobuf`, `make bbgm`, `make mix1`, `make mix2-block` | each block's own bench at tt |
+| `make bias`, `make lobuf`, `make bbgm`, `make mix1`, `make mix2-block` | each block's own bench at tt; CI runs the first four at every corner through one row each, and mix2_block through the drawn core's configuration |
 | `make layout`, `make layout-png` | the drawn core into `build/gds/mix2.gds`, and its picture into `doc/` |
 | `make square-law` | the kit's square law and velocity-saturation term at the design's lengths, at tt |
 | `make datasheet` | the datasheet's plots into `doc/` and the results tables of this README and the datasheet, from a finished `signoff run` (`RUN_TREE`, `LABEL`, and `LEAVE_OUT=gfsk` until the model bench exists) |
@@ -167,7 +169,7 @@ A tx run takes about 2.5 CPU minutes on one thread. The whole `.ci/run` of ffe82
 | `rtl/` | the GFSK generator |
 | `flow/` | the generator's OpenROAD flow script, configuration and constraints |
 | `benches/` | ngspice testbenches: tx, startup, cmfb, the block benches, the model's lobuf and mixing-stage runs, the threshold probes they share, the crossings configuration, the square-law sweep of the kit's device, and the generator's Icarus testbenches |
-| `tools/` | sideband extraction (`spectrum.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the model bench and its fits (`model.py`, `model_fit.py`), the GFSK mask figures (`mask.py`), the block benches' figures, the crossings and mismatch reports, the square-law fit (`square_law.py`), the datasheet's plots and results tables (`datasheet.py`), and the generator's reference (`gfsk_reference.py`) and flow report (`flow_report.py`) |
+| `tools/` | spectral measurement primitives (`spectrum.py`), the tx figures (`tx.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the model bench and its fits (`model.py`, `model_fit.py`), the GFSK mask figures (`mask.py`), the block benches' figures, the crossings and mismatch reports, the square-law fit (`square_law.py`), the datasheet's plots and results tables (`datasheet.py`), and the generator's reference (`gfsk_reference.py`) and flow report (`flow_report.py`) |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `signoff/` | the sign-off configurations, the locked limits, the open items and the records of the attempts at the rows held out of reach |
 | `doc/` | datasheet and its plots, design review, design notes, the revision 3 plan, the model note, the generator's note, crossings and the layout picture |

@@ -72,7 +72,7 @@ Written by `make datasheet` from the CI run of ffe8201. A corner column gives th
 
 <!-- make datasheet: results end -->
 
-The startup column gives the worse of the two ramps, which is the 10 ns ramp at every corner, because the 100 us ramp settled with the supply. The sideband and the IF row stand in `signoff/pending` with their three recorded attempts, and the design notes give the reasons (section Sideband attempts).
+The startup column gives the worse of the two ramps, which is the 10 ns ramp at every corner, because the 100 us ramp settled with the supply. The sideband rows of both configurations and the IF row stand in `signoff/pending` with three recorded attempts each, whose records in `signoff/attempts/` the rows name, and the design notes give the reasons (section Sideband attempts). The rows lobuf_hd3, bbgm_hd3, mix1_if_level, bias_lo_current and bias_bb_current are the project's own, one on each block bench, and the design notes give their limits (section Block benches).
 
 The smallest saturation margin of any mix2 device over the sampled period is 38.3 mV at tt, 38.6 mV at ss_hot, 19.1 mV at ss_cold and 39.2 mV at ff_cold (CI run, tx, extracted core). It has no row. The worst common-mode loop is bbgm's at ff_cold with the baseband pins at their crest, 1.6 degrees above its limit.
 

@@ -4,7 +4,7 @@ Each note is a failure met while building the modulator, with its cause and what
 
 ## Sideband attempts
 
-The sideband row is open after three attempts, and we hold it out of reach in this architecture within the 30 mA supply row.
+The sideband row is open after three attempts, and we hold it out of reach in this architecture within the 30 mA supply row. Each attempt has its record in `signoff/attempts/` (sideband-1.md to sideband-3.md), which the locked row names, and the drawn core's row and the IF row have three records each in the same form.
 
 | Attempt | Netlist | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
@@ -21,6 +21,23 @@ All figures are in dBm against -12 dBm at every corner.
 - **The drawn core costs 2.4 dB at tt.** Its gate wiring adds about 30 fF to each upper gate and 45 fF to each tail gate (extraction of revision 2). The kit's model also gives a device of twelve fingers (ng = 12), as the schematic draws it, about a third less gate capacitance at 1.2 GHz than the twelve single-finger devices that the extraction holds: 32 against 48.5 fF for an upper device (scratch AC deck, tt). Both add to the load of the IF node.
 - **Revision 3 gained 1.3 to 2.4 dB for 6 mA.** The plan widened mix1 by 1.75 and lobuf drove the heavier gates. Its first form also held mix1's current constant and raised the baseband drive when hot, and its review showed that this broke CIM3, the swing rule and the headroom (design review, cases 19 to 24). As built, the IF at the mix1 node rose 16 to 19% for 1.7 times the current, because the wider devices add about 108 fF and 1.3 mS to the node.
 - **Out of reach.** Every lever that remains loads a node that already sets the level. More mix1 width loads the IF node, more mix2 width loads the IF node and lobuf, a larger LO at the mix2 tails leaves the square-root law, and a larger baseband at the mix1 gates costs CIM3 by nearly its fourth power. The 3 mA left at tt would buy under 1 dB. We keep the row open with its three attempts.
+
+## Block benches
+
+The bias, lobuf, bbgm and mix1 benches each hold one row on the figure that their part of the budget rests on, so CI now runs them at every corner. The figures below come from `signoff sim` of each committed bench.
+
+| Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| lobuf_hd3 | third harmonic of opposite rotation at the LO nodes (dBc) | at most -46 | -58.0 | -62.1 | -54.1 | -54.3 |
+| bbgm_hd3 | third harmonic at bbgm's outputs (dBc) | at most -50 | -67.9 | -61.1 | -63.9 | -70.1 |
+| mix1_if_level | IF at a mix1 output node (mV) | at least 43 | 64.9 | 50.0 | 75.6 | 75.7 |
+| bias_lo_current | lobuf's bias current over its design value | 0.8 to 1.2 | 1.007 | 0.935 | 0.929 | 1.081 |
+| bias_bb_current | bbgm's bias current over its design value | 0.8 to 1.2 | 1.007 | 0.933 | 0.933 | 1.082 |
+
+- **The limits come from the budget.** lobuf's backward third harmonic lands on the image in the second stage at about its own level, and again in the first through the IF node's roll-off, so -46 dBc keeps its share about 11 dB under the 35 dBc image that we aim at with no mismatch. bbgm's per-rail cube reaches the CIM3 line at its own level, and -50 dBc in phase with mix1's own -44 dBc still keeps the -40 dBc row. mix1 must deliver at least the 43 mV that drives the drawn core's own row. lobuf and bbgm take currents within 20% of tt because their third harmonics follow the share of each side's current that swings.
+- **Copies of mix1's gates flattered bbgm.** The lobuf, model_lobuf and bbgm benches held hand copies of mix1's gate network with the quad drains on vdd. With the real mix1 as the load the quad drains sit at the IF common mode (0.74 V at tt, 0.62 V at ss_cold), which halves their Vds, and bbgm's HD3 rose by 0.45 to 1.3 dB (-68.97 to -67.87 dBc at tt, bbgm bench). Moving only the Cgd-cancelling couplings back to vdd changed nothing (scratch). lobuf's level moved by under 0.6 mV and its HD3 by under 0.06 dB. The model's sideband error at tt went from 0.06 to 0.005 dB (model bench, tt), since model_lobuf's second stage now takes its IF nodes from mix1 rather than from a fixed 0.7 V.
+- **mix2_block's IF source was an estimate.** The mix1 bench now prints mix1's own output impedance at the IF line from a small-signal run at its operating point, with mix2_in's current subtracted. It is 484 ohm with 414 fF at ss_hot, 364 ohm with 396 fF at tt, 276 ohm with 416 fF at ss_cold and 237 ohm with 384 fF at ff_cold (mix1 bench), against the 300 ohm and 350 fF that mix2_block used. The resistance follows the tail current. mix2_block takes the ss_hot values, and its level was set again to the 43.1 mV that tx delivers at ss_hot, where the old level gave 42.3 mV. The block's sideband rose by about 0.2 dB and its carrier by 0.4 to 0.6 dB at every corner, with image rejection unchanged (mix2_block, four corners).
+- **`make sim` failed on a fresh clone.** A fresh clone has no GDS, and only `make model` and `make test` drew it. Every target that runs a transistor bench now draws mix2 first.
 
 ## First stage and LO buffer (revision 3)
 
