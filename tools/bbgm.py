@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 
-import argparse
-import os
 import sys
 
 import numpy as np
@@ -47,16 +45,7 @@ def figures(table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Level, third harmonic, offset and tail headroom of bbgm.")
-    parser.add_argument("data", nargs="?", help="wrdata file (default: bbgm.dat in $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "bbgm.dat")
-    try:
-        result = figures(spectrum.read_table(path))
-    except spectrum.DataError as error:
-        print(f"bbgm: {error}", file=sys.stderr)
-        return 1
-    return spectrum.print_figures(result, "bbgm")
+    return spectrum.post_script("bbgm", "Level, third harmonic, offset and tail headroom of bbgm.", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 
-import argparse
-import os
 import sys
 
 import numpy as np
@@ -37,16 +35,7 @@ def figures(table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Output currents of the bias block against their design values.")
-    parser.add_argument("data", nargs="?", help="wrdata file (default: bias.dat in $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "bias.dat")
-    try:
-        result = figures(spectrum.read_table(path))
-    except spectrum.DataError as error:
-        print(f"bias: {error}", file=sys.stderr)
-        return 1
-    return spectrum.print_figures(result, "bias")
+    return spectrum.post_script("bias", "Output currents of the bias block against their design values.", figures, argv)
 
 
 if __name__ == "__main__":

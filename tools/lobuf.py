@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 
-import argparse
 import cmath
 import math
-import os
 import sys
 
 import numpy as np
@@ -42,16 +40,7 @@ def figures(table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Level, third harmonic and quadrature of the LO buffer outputs.")
-    parser.add_argument("data", nargs="?", help="wrdata file (default: lobuf.dat in $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "lobuf.dat")
-    try:
-        result = figures(spectrum.read_table(path))
-    except spectrum.DataError as error:
-        print(f"lobuf: {error}", file=sys.stderr)
-        return 1
-    return spectrum.print_figures(result, "lobuf")
+    return spectrum.post_script("lobuf", "Level, third harmonic and quadrature of the LO buffer outputs.", figures, argv)
 
 
 if __name__ == "__main__":

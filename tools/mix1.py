@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 
-import argparse
-import os
 import sys
 
 import numpy as np
@@ -66,16 +64,7 @@ def figures(table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="First-stage IF level, spectrum and quad currents from one baseband period.")
-    parser.add_argument("data", nargs="?", help="wrdata file (default: mix1.dat in $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "mix1.dat")
-    try:
-        result = figures(spectrum.read_table(path))
-    except spectrum.DataError as error:
-        print(f"mix1: {error}", file=sys.stderr)
-        return 1
-    return spectrum.print_figures(result, "mix1")
+    return spectrum.post_script("mix1", "First-stage IF level, spectrum and quad currents from one baseband period.", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 
-import argparse
 import math
-import os
 import sys
 
 import numpy as np
@@ -75,16 +73,7 @@ def figures(table, devices=DEVICES, probes=PROBES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Second-stage block figures from one coherent baseband period.")
-    parser.add_argument("data", nargs="?", help="wrdata file (default: mix2_block.dat in $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "mix2_block.dat")
-    try:
-        result = figures(spectrum.read_table(path))
-    except spectrum.DataError as error:
-        print(f"mix2_block: {error}", file=sys.stderr)
-        return 1
-    return spectrum.print_figures(result, "mix2_block")
+    return spectrum.post_script("mix2_block", "Second-stage block figures from one coherent baseband period.", figures, argv)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
+import argparse
 import math
+import os
 import sys
 
 import numpy as np
@@ -101,3 +103,17 @@ def print_figures(figures, program):
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
+
+
+def post_script(name, description, figures, argv=None):
+    """Command line of a bench's post script: figures of NAME.dat in $SIGNOFF_DIR, or of the file given."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("data", nargs="?", help=f"wrdata file (default: {name}.dat in $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{name}.dat")
+    try:
+        result = figures(read_table(path))
+    except DataError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return print_figures(result, name)

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 
-import argparse
-import os
 import sys
 
 import numpy as np
@@ -43,16 +41,7 @@ def figures(table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Sideband figures of the modulator from one coherent baseband period.")
-    parser.add_argument("data", nargs="?", help="wrdata file (default: tx.dat in $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    path = arguments.data or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tx.dat")
-    try:
-        result = figures(spectrum.read_table(path))
-    except spectrum.DataError as error:
-        print(f"tx: {error}", file=sys.stderr)
-        return 1
-    return spectrum.print_figures(result, "tx")
+    return spectrum.post_script("tx", "Sideband figures of the modulator from one coherent baseband period.", figures, argv)
 
 
 if __name__ == "__main__":
