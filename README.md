@@ -138,7 +138,7 @@ which runs the measurement code's tests, draws mix2 (`make layout`), and then ru
 
 | Target | What it runs |
 |---|---|
-| `make sim` | tx at tt, figures printed; like every target that runs a transistor bench, it draws mix2 first |
+| `make sim` | tx at tt, figures and rows printed; like every target that runs a transistor bench, it draws mix2 first |
 | `make startup`, `make cmfb` | the start-up and loop-gain benches at tt |
 | `make model` | the model bench at tt: block runs, fit, a transistor tx run and the GFSK record |
 | `make logic`, `make flow` | the GFSK generator's Icarus benches, and its OpenROAD flow with the slack and violation counts |
@@ -148,6 +148,8 @@ which runs the measurement code's tests, draws mix2 (`make layout`), and then ru
 | `make datasheet` | the datasheet's plots into `doc/` and the results tables of this README and the datasheet, from a finished `signoff run` (`RUN_TREE`, `LABEL`, and `LEAVE_OUT=gfsk` until the model bench exists) |
 | `make crossings` | every block bench once at four crossings outside the corners, into the crossings document (outside CI) |
 | `make mismatch300` | tx at 300 fixed-seed mismatch samples, worst image and carrier into the design notes (outside CI) |
+
+`signoff sim` exits non-zero when a row misses at the corner it ran, so `make sim` ends with an error while the sideband row stands open, after printing every figure and row.
 
 The project needs:
 - signoff (installed on the sign-off machine),
