@@ -15,6 +15,7 @@ CONFIG = "benches/crossings.toml"
 BENCHES = ["bias", "lobuf", "bbgm", "mix1", "mix2_block"]
 OUTPUT = ROOT / "build" / "crossings"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+MISSED_ROW = re.compile(r"^row (\w+), missed\b.*?: (.*) at \w+$", re.M)
 
 
 class CrossingError(Exception):
@@ -46,8 +47,14 @@ def parse_figures(text):
     return figures
 
 
+def missed_rows(text):
+    """Rows that signoff sim printed as missed, each with what it printed of the figure and its limit."""
+    return [f"{name} {said}" for name, said in MISSED_ROW.findall(text)]
+
+
 def run(bench, corner):
-    """One bench at one crossing. Returns (figures, failure); the figures come from the bench's own scripts."""
+    """One bench at one crossing. Returns (figures, failure, missed rows); the figures come from the bench's own
+    scripts. signoff sim exits 1 when a row misses, which is a result here, not a failed run."""
     OUTPUT.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner], cwd=ROOT, capture_output=True,
                           text=True, timeout=3600)
@@ -55,12 +62,14 @@ def run(bench, corner):
     folder = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / bench / corner
     logs = [folder / name for name in ("post.log", "command.log") if (folder / name).exists()]
     if not logs:
-        return {}, f"no figures (signoff sim exit {done.returncode})"
+        return {}, f"no figures (signoff sim exit {done.returncode})", []
     shutil.copy(logs[0], OUTPUT / f"{bench}.{corner}.figures")
     figures = parse_figures(logs[0].read_text())
     if not figures:
-        return {}, f"no figures (signoff sim exit {done.returncode})"
-    return figures, "" if done.returncode == 0 else f"signoff sim exit {done.returncode}"
+        return {}, f"no figures (signoff sim exit {done.returncode})", []
+    missed = missed_rows(done.stdout)
+    explained = done.returncode == 0 or (done.returncode == 1 and missed)
+    return figures, "" if explained else f"signoff sim exit {done.returncode}", missed
 
 
 def format_values(values):
@@ -87,8 +96,11 @@ def table(results, benches, corners):
                      for corner in corners]
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
         failures = [f"{corner}: {results[bench, corner][1]}" for corner in corners if results[bench, corner][1]]
+        misses = [f"{row} at {corner}" for corner in corners for row in results[bench, corner][2]]
         if not names:
             lines.append("| (none) | " + " | ".join("failed" for _ in corners) + " |")
+        if misses:
+            lines += ["", "Rows missed: " + "; ".join(misses) + "."]
         if failures:
             lines += ["", "Failed runs: " + "; ".join(failures) + "."]
         lines.append("")
@@ -119,7 +131,7 @@ def main(argv=None):
                       f"{corner.get('res', 'typ')} |")
     Path(arguments.output).write_text("\n".join(header) + "\n\n" + text + "\n")
     print(text)
-    return 1 if any(failure for _, failure in results.values()) else 0
+    return 1 if any(failure for _, failure, _ in results.values()) else 0
 
 
 if __name__ == "__main__":

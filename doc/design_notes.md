@@ -90,9 +90,10 @@ Revision 3 widens every mix1 device and coupling by 1.75 at the same current den
 
 ## Crossings
 
-The block benches ran once at four crossings outside CI (make crossings), on revision 3, and the table is in the crossings document. Two misses stand, as they did on revision 2.
+The block benches ran once at four crossings outside CI (make crossings), on revision 3 with the block benches' rows and loads of this revision, and the table is in the crossings document. The crossings run now reads the block rows too, and three misses stand.
 
-- **bbgm at fast and hot with a low supply.** At ff, 85 C and 1.08 V its HD3 is -36.3 dBc, and -31.8 dBc with wcs passives (revision 2: -35.5 and -31.1 dBc). vcm1 follows the quads' threshold down to 0.70 V there while bbgm's input devices need a higher drain at the input crest. This is listed in the open items.
+- **bbgm at fast and hot with a low supply.** At ff, 85 C and 1.08 V its HD3 is -36.4 dBc, and -31.9 dBc with wcs passives, with the real mix1 as its load (revision 2: -35.5 and -31.1 dBc with copies of the mix1 gates). Both miss the -50 dBc of the bbgm_hd3 row. vcm1 follows the quads' threshold down to 0.70 V there while bbgm's input devices need a higher drain at the input crest. This is listed in the open items.
+- **The bias currents fall just under 20% at fast and hot with wcs passives.** At ff, 85 C, 1.08 V and wcs passives lobuf's current is 0.796 and bbgm's 0.794 of their design value, against the 0.8 of the bias rows (bias bench, fast_wcs). lobuf's HD3 there is -55.6 dBc, 9.6 dB inside its row, so only bbgm's linearity is hurt. This is listed in the open items.
 - **The IF falls further there.** mix1 delivers 48.7 and 50.0 mV at its IF node at the two fast and hot crossings, against 66.2 mV at tt (CI run of ffe8201, tx), which adds to the open sideband. Revision 2 delivered 40.6 and 41.5 mV there.
 - **mix2's tails keep about 10 mV of margin there.** At those crossings the smallest saturation margin of the block alone is 11.6 and 10.5 mV, at the drive that the modulator gives at ss_hot. No row reads it.
 
