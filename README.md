@@ -24,7 +24,7 @@ The results table below is written by `make datasheet` from one finished `.ci/ru
 
 <!-- make datasheet: results start -->
 
-Written by `make datasheet` from the CI run of ffe8201. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
+Written by `make datasheet` from the CI run of 2fbc4ab. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -40,25 +40,30 @@ Written by `make datasheet` from the CI run of ffe8201. A corner column gives th
 | cim3 | <= -40 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | met |
 | lo_feedthrough | <= -47 dBm | -84.2 | -83.4 | -82.4 | -85.7 | extracted core | met |
 | supply_current | <= 30 mA | 26.9 | n/a | n/a | n/a | extracted core | met |
-| model_agreement | <= 1 dB | 0.06 | 0.05 | 0.07 | 0.07 | model | met |
+| model_agreement | <= 1 dB | 0.01 | 0.03 | 0.01 | 0.03 | model | met |
 | irr_mismatch_stretch | >= 35 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | stretch, missed |
 | cim3_stretch | <= -50 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | stretch, missed |
 | startup | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | met |
 | cmfb_stability | >= 60 deg | 69.9 | 71.4 | 67.3 | 61.6 | extracted core | met |
 | gfsk_550k | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | stretch, met |
-| gfsk_2ch | <= -20 dBm | -85.4 | -91.2 | -83.2 | -81.7 | model | stretch, met |
-| gfsk_3ch | <= -40 dBm | -89.0 | -94.8 | -86.8 | -85.3 | model | stretch, met |
+| gfsk_2ch | <= -20 dBm | -85.4 | -91.3 | -83.2 | -81.8 | model | stretch, met |
+| gfsk_3ch | <= -40 dBm | -89.1 | -94.9 | -86.8 | -85.4 | model | stretch, met |
 | logic_bench | <= 0 | 0 | n/a | n/a | n/a | RTL | met |
 | logic_reset | <= 0 | 0 | n/a | n/a | n/a | RTL | met |
 | flow_setup | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | met |
 | flow_hold | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | met |
 | flow_violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | met |
 | if_gate_level | >= 50 mV | 53.8 | 35.7 | 59.3 | 67.9 | extracted core | missed, pending |
-| mix2:sideband | >= -12 dBm | -21.1 | -22.7 | -19.2 | -19.8 | mix2 extracted | missed, pending |
+| lobuf_hd3 | <= -46 dBc | -58.0 | -62.1 | -54.1 | -54.3 | schematic | met |
+| bbgm_hd3 | <= -50 dBc | -67.9 | -61.1 | -63.9 | -70.1 | schematic | met |
+| mix1_if_level | >= 43 mV | 64.9 | 50.0 | 75.6 | 75.7 | extracted core | met |
+| bias_lo_current | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | met |
+| bias_bb_current | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | met |
+| mix2:sideband | >= -12 dBm | -20.9 | -22.5 | -19.0 | -19.6 | mix2 extracted | missed, pending |
 
 <!-- make datasheet: results end -->
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 33.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -34.7 dBc (sample 30, limit -25). Over 300 samples (`make mismatch300`, outside CI, on the same circuits) they are 33.6 dBc (sample 161) and -29.6 dBc (sample 156). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after three recorded attempts, and the IF row misses at ss_hot. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The smallest saturation margin of any mix2 device over the sampled period is 38.3 mV at tt, 38.6 mV at ss_hot, 19.1 mV at ss_cold and 39.2 mV at ff_cold (CI run of ffe8201, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.14 of mix2's DC current, against 0.034 in the first cut. The four planted faults are caught in that run: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 35.0 to 36.3 dB at every corner.
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 33.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -34.7 dBc (sample 30, limit -25). Over 300 samples (`make mismatch300`, outside CI, on the same circuits) they are 33.6 dBc (sample 161) and -29.6 dBc (sample 156). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after three recorded attempts, and the IF row misses at ss_hot after three. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The five block rows (lobuf_hd3 to bias_bb_current) are the project's own, one on each block bench, so that CI runs every block bench at every corner. The smallest saturation margin of any mix2 device over the sampled period is 38.3 mV at tt, 38.6 mV at ss_hot, 19.1 mV at ss_cold and 39.2 mV at ff_cold (CI run of 2fbc4ab, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.14 of mix2's DC current, against 0.034 in the first cut. The four planted faults are caught in the CI run of 2fbc4ab: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 34.9 to 36.2 dB at every corner.
 
 The sideband stands open after three recorded attempts (dBm, limit -12 at every corner). Each attempt has its record in `signoff/attempts/`, which the locked row names, so the row may stand unmet at a release with its best figure:
 
@@ -76,21 +81,21 @@ The real-number model (see the model note in `doc/`) is fitted at each corner fr
 
 <!-- make datasheet: model start -->
 
-Written by `make datasheet` from the model bench of the CI run of ffe8201.
+Written by `make datasheet` from the model bench of the CI run of 2fbc4ab.
 
 | Figure | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| Wanted sideband, model | dBm | model | -16.87 | -22.73 | -14.68 | -13.21 |
+| Wanted sideband, model | dBm | model | -16.93 | -22.81 | -14.74 | -13.25 |
 | Wanted sideband, transistors | dBm | extracted core | -16.93 | -22.78 | -14.76 | -13.28 |
-| Image rejection, model | dBc | model | 38.02 | 37.11 | 36.75 | 39.74 |
+| Image rejection, model | dBc | model | 38.08 | 37.19 | 36.81 | 39.78 |
 | Image rejection, transistors | dBc | extracted core | 36.97 | 35.51 | 36.23 | 39.29 |
-| Carrier at 2.4 GHz, model | dBc | model | -49.96 | -43.87 | -51.25 | -55.65 |
+| Carrier at 2.4 GHz, model | dBc | model | -49.95 | -43.86 | -51.24 | -55.62 |
 | Carrier at 2.4 GHz, transistors | dBc | extracted core | -49.19 | -44.32 | -50.91 | -53.02 |
-| Counter-intermodulation, model | dBc | model | -44.60 | -46.33 | -44.58 | -43.63 |
+| Counter-intermodulation, model | dBc | model | -44.60 | -46.34 | -44.59 | -43.63 |
 | Counter-intermodulation, transistors | dBc | extracted core | -43.73 | -44.27 | -42.82 | -43.53 |
 | GFSK record, 100 kHz at 550 kHz | dBc | model | -23.62 | -23.62 | -23.61 | -23.62 |
-| GFSK record, two channels off | dBm | model | -85.37 | -91.23 | -83.18 | -81.71 |
-| GFSK record, three or more channels off | dBm | model | -88.99 | -94.84 | -86.78 | -85.35 |
+| GFSK record, two channels off | dBm | model | -85.43 | -91.31 | -83.24 | -81.76 |
+| GFSK record, three or more channels off | dBm | model | -89.05 | -94.92 | -86.84 | -85.39 |
 
 <!-- make datasheet: model end -->
 
@@ -159,7 +164,7 @@ The project needs:
 - OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys on PATH, for the generator's flow,
 - Python 3 with the packages in `requirements.txt`.
 
-A tx run takes about 2.5 CPU minutes on one thread. The whole `.ci/run` of ffe8201, from a clean clone with an empty HOME and nothing else running, took 28.4 minutes on 8 cores. The modulator configuration spent 20.6 minutes on its benches and 6.5 minutes on its three planted faults, while the drawn core's configuration ran beside it. signoff starts the benches in the order of the rows of the locked limits, so the 34 tx runs come first and the flow last, and the planted model fault reruns the model bench at every corner, two at a time. The model bench runs its block fits and both model runs beside its own tx run. The step changes of tx, mix2_block and the start-up bench are in the design notes (section Bench run time).
+A tx run took 72 s on one thread at tt (`make sim` on a fresh clone of this revision), and about 2.5 CPU minutes on the machine of the earlier CI runs. The whole `.ci/run` of 2fbc4ab, from a clean clone with an empty HOME and nothing else running, took 13.4 minutes on 8 cores (804 s). The modulator configuration spent 10.3 minutes on its benches and 2.5 minutes on its three planted faults, while the drawn core's configuration ran beside it. The same script on ffe8201, on the slower machine, took 28.4 minutes. signoff starts the benches in the order of the rows of the locked limits, so the 34 tx runs come first and the flow last, and the planted model fault reruns the model bench at every corner, two at a time. The model bench runs its block fits and both model runs beside its own tx run. The step changes of tx, mix2_block and the start-up bench are in the design notes (section Bench run time).
 
 ## Layout of the repository
 

@@ -34,41 +34,46 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C)
 
 ## Results
 
-Every figure in this section comes from one `.ci/run` of a clean clone of commit ffe8201 (the CI run), which ran `signoff run` on both configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
+Every figure in this section comes from one `.ci/run` of a clean clone of commit 2fbc4ab (the CI run), which ran `signoff run` on both configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
 
 <!-- make datasheet: results start -->
 
-Written by `make datasheet` from the CI run of ffe8201. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
+Written by `make datasheet` from the CI run of 2fbc4ab. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_tt | wanted line over the strongest other line, 2.3 to 2.5 GHz, typical | >= 20 dB | 37.0 | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
-| function | wanted line over the strongest other line, 2.3 to 2.5 GHz | >= 20 dB | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | CI run of ffe8201, tx | met |
-| sideband | wanted sideband into 100 ohm | >= -12 dBm | -16.9 | -22.8 | -14.8 | -13.3 | extracted core | CI run of ffe8201, tx | missed, pending |
-| irr_typ | image rejection at typical | >= 28 dBc | 37.0 | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
-| irr | image rejection | >= 25 dBc | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | CI run of ffe8201, tx | met |
-| irr_mismatch | image rejection, worst of 30 mismatch samples | >= 25 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
-| carrier_typ | carrier leakage at 2.4 GHz, typical | <= -30 dBc | -49.2 | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
-| carrier | carrier leakage at 2.4 GHz | <= -25 dBc | -49.2 | -44.3 | -50.9 | -53.0 | extracted core | CI run of ffe8201, tx | met |
-| carrier_mismatch | carrier leakage, worst of 30 mismatch samples | <= -25 dBc | -34.7 (sample 30) | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
-| cim3 | counter-intermodulation at 2 fLO - 3 fBB | <= -40 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | CI run of ffe8201, tx | met |
-| lo_feedthrough | output at 1.2 GHz | <= -47 dBm | -84.2 | -83.4 | -82.4 | -85.7 | extracted core | CI run of ffe8201, tx | met |
-| supply_current | supply current, from the transient | <= 30 mA | 26.9 | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | met |
-| model_agreement | model's wanted sideband against the transistors at the same corner | <= 1 dB | 0.06 | 0.05 | 0.07 | 0.07 | model | CI run of ffe8201, model | met |
-| irr_mismatch_stretch | image rejection under mismatch, stretch | >= 35 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of ffe8201, tx | stretch, missed |
-| cim3_stretch | counter-intermodulation, stretch | <= -50 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | CI run of ffe8201, tx | stretch, missed |
-| startup | bias within 2% of its final current, from the supply reaching its final value; a final current outside half to twice the design current fails | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run of ffe8201, startup | met |
-| cmfb_stability | phase margin of each common-mode loop | >= 60 deg | 69.9 | 71.4 | 67.3 | 61.6 | extracted core | CI run of ffe8201, cmfb | met |
-| gfsk_550k | GFSK record, power at 550 kHz offset | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | CI run of ffe8201, model | stretch, met |
-| gfsk_2ch | GFSK record, power two channels off | <= -20 dBm | -85.4 | -91.2 | -83.2 | -81.7 | model | CI run of ffe8201, model | stretch, met |
-| gfsk_3ch | GFSK record, power three or more channels off | <= -40 dBm | -89.0 | -94.8 | -86.8 | -85.3 | model | CI run of ffe8201, model | stretch, met |
-| logic_bench | GFSK generator self-checking bench, failures | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of ffe8201, logic | met |
-| logic_reset | GFSK generator outputs unknown after reset | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of ffe8201, logic | met |
-| flow_setup | worst setup slack, slow and fast corners | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | CI run of ffe8201, flow | met |
-| flow_hold | worst hold slack, slow and fast corners | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | CI run of ffe8201, flow | met |
-| flow_violations | routed GFSK generator, violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | CI run of ffe8201, flow | met |
-| if_gate_level | IF at one mix2 upper gate (bin 65), the planned 0.5 C' of differential drive | >= 50 mV | 53.8 | 35.7 | 59.3 | 67.9 | extracted core | CI run of ffe8201, tx | missed, pending |
-| mix2:sideband | wanted sideband into 100 ohm from the extracted mix2 with its coupling and tank, driven through the source impedances of mix1 and lobuf at the IF and LO levels that the modulator delivers at ss_hot | >= -12 dBm | -21.1 | -22.7 | -19.2 | -19.8 | mix2 extracted | CI run of ffe8201, mix2_block | missed, pending |
+| function_tt | wanted line over the strongest other line, 2.3 to 2.5 GHz, typical | >= 20 dB | 37.0 | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
+| function | wanted line over the strongest other line, 2.3 to 2.5 GHz | >= 20 dB | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | CI run of 2fbc4ab, tx | met |
+| sideband | wanted sideband into 100 ohm | >= -12 dBm | -16.9 | -22.8 | -14.8 | -13.3 | extracted core | CI run of 2fbc4ab, tx | missed, pending |
+| irr_typ | image rejection at typical | >= 28 dBc | 37.0 | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
+| irr | image rejection | >= 25 dBc | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | CI run of 2fbc4ab, tx | met |
+| irr_mismatch | image rejection, worst of 30 mismatch samples | >= 25 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
+| carrier_typ | carrier leakage at 2.4 GHz, typical | <= -30 dBc | -49.2 | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
+| carrier | carrier leakage at 2.4 GHz | <= -25 dBc | -49.2 | -44.3 | -50.9 | -53.0 | extracted core | CI run of 2fbc4ab, tx | met |
+| carrier_mismatch | carrier leakage, worst of 30 mismatch samples | <= -25 dBc | -34.7 (sample 30) | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
+| cim3 | counter-intermodulation at 2 fLO - 3 fBB | <= -40 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | CI run of 2fbc4ab, tx | met |
+| lo_feedthrough | output at 1.2 GHz | <= -47 dBm | -84.2 | -83.4 | -82.4 | -85.7 | extracted core | CI run of 2fbc4ab, tx | met |
+| supply_current | supply current, from the transient | <= 30 mA | 26.9 | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
+| model_agreement | model's wanted sideband against the transistors at the same corner | <= 1 dB | 0.01 | 0.03 | 0.01 | 0.03 | model | CI run of 2fbc4ab, model | met |
+| irr_mismatch_stretch | image rejection under mismatch, stretch | >= 35 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | stretch, missed |
+| cim3_stretch | counter-intermodulation, stretch | <= -50 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | CI run of 2fbc4ab, tx | stretch, missed |
+| startup | bias within 2% of its final current, from the supply reaching its final value; a final current outside half to twice the design current fails | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run of 2fbc4ab, startup | met |
+| cmfb_stability | phase margin of each common-mode loop | >= 60 deg | 69.9 | 71.4 | 67.3 | 61.6 | extracted core | CI run of 2fbc4ab, cmfb | met |
+| gfsk_550k | GFSK record, power at 550 kHz offset | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | CI run of 2fbc4ab, model | stretch, met |
+| gfsk_2ch | GFSK record, power two channels off | <= -20 dBm | -85.4 | -91.3 | -83.2 | -81.8 | model | CI run of 2fbc4ab, model | stretch, met |
+| gfsk_3ch | GFSK record, power three or more channels off | <= -40 dBm | -89.1 | -94.9 | -86.8 | -85.4 | model | CI run of 2fbc4ab, model | stretch, met |
+| logic_bench | GFSK generator self-checking bench, failures | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 2fbc4ab, logic | met |
+| logic_reset | GFSK generator outputs unknown after reset | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 2fbc4ab, logic | met |
+| flow_setup | worst setup slack, slow and fast corners | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | CI run of 2fbc4ab, flow | met |
+| flow_hold | worst hold slack, slow and fast corners | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | CI run of 2fbc4ab, flow | met |
+| flow_violations | routed GFSK generator, violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | CI run of 2fbc4ab, flow | met |
+| if_gate_level | IF at one mix2 upper gate (bin 65), the planned 0.5 C' of differential drive | >= 50 mV | 53.8 | 35.7 | 59.3 | 67.9 | extracted core | CI run of 2fbc4ab, tx | missed, pending |
+| lobuf_hd3 | third harmonic of opposite rotation at the LO nodes, which lands on the image in both stages | <= -46 dBc | -58.0 | -62.1 | -54.1 | -54.3 | schematic | CI run of 2fbc4ab, lobuf | met |
+| bbgm_hd3 | third harmonic at bbgm's outputs, which reaches the CIM3 line at its own level beside mix1's own -44 dBc | <= -50 dBc | -67.9 | -61.1 | -63.9 | -70.1 | schematic | CI run of 2fbc4ab, bbgm | met |
+| mix1_if_level | IF at a mix1 output node, at least the level that drives the drawn core's own row | >= 43 mV | 64.9 | 50.0 | 75.6 | 75.7 | extracted core | CI run of 2fbc4ab, mix1 | met |
+| bias_lo_current | lobuf's bias current over its design value, within 20% because lobuf's third harmonic follows it | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | CI run of 2fbc4ab, bias | met |
+| bias_bb_current | bbgm's bias current over its design value, within 20% because bbgm's third harmonic follows it | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | CI run of 2fbc4ab, bias | met |
+| mix2:sideband | wanted sideband into 100 ohm from the extracted mix2 with its coupling and tank, driven through the source impedances of mix1 and lobuf at the IF and LO levels that the modulator delivers at ss_hot | >= -12 dBm | -20.9 | -22.5 | -19.0 | -19.6 | mix2 extracted | CI run of 2fbc4ab, mix2_block | missed, pending |
 
 <!-- make datasheet: results end -->
 
@@ -82,21 +87,21 @@ The real-number model is fitted at each corner from three block runs and compare
 
 <!-- make datasheet: model start -->
 
-Written by `make datasheet` from the model bench of the CI run of ffe8201.
+Written by `make datasheet` from the model bench of the CI run of 2fbc4ab.
 
 | Figure | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| Wanted sideband, model | dBm | model | -16.87 | -22.73 | -14.68 | -13.21 |
+| Wanted sideband, model | dBm | model | -16.93 | -22.81 | -14.74 | -13.25 |
 | Wanted sideband, transistors | dBm | extracted core | -16.93 | -22.78 | -14.76 | -13.28 |
-| Image rejection, model | dBc | model | 38.02 | 37.11 | 36.75 | 39.74 |
+| Image rejection, model | dBc | model | 38.08 | 37.19 | 36.81 | 39.78 |
 | Image rejection, transistors | dBc | extracted core | 36.97 | 35.51 | 36.23 | 39.29 |
-| Carrier at 2.4 GHz, model | dBc | model | -49.96 | -43.87 | -51.25 | -55.65 |
+| Carrier at 2.4 GHz, model | dBc | model | -49.95 | -43.86 | -51.24 | -55.62 |
 | Carrier at 2.4 GHz, transistors | dBc | extracted core | -49.19 | -44.32 | -50.91 | -53.02 |
-| Counter-intermodulation, model | dBc | model | -44.60 | -46.33 | -44.58 | -43.63 |
+| Counter-intermodulation, model | dBc | model | -44.60 | -46.34 | -44.59 | -43.63 |
 | Counter-intermodulation, transistors | dBc | extracted core | -43.73 | -44.27 | -42.82 | -43.53 |
 | GFSK record, 100 kHz at 550 kHz | dBc | model | -23.62 | -23.62 | -23.61 | -23.62 |
-| GFSK record, two channels off | dBm | model | -85.37 | -91.23 | -83.18 | -81.71 |
-| GFSK record, three or more channels off | dBm | model | -88.99 | -94.84 | -86.78 | -85.35 |
+| GFSK record, two channels off | dBm | model | -85.43 | -91.31 | -83.24 | -81.76 |
+| GFSK record, three or more channels off | dBm | model | -89.05 | -94.92 | -86.84 | -85.39 |
 
 <!-- make datasheet: model end -->
 

@@ -24,7 +24,7 @@ All figures are in dBm against -12 dBm at every corner.
 
 ## Block benches
 
-The bias, lobuf, bbgm and mix1 benches each hold one row on the figure that their part of the budget rests on, so CI now runs them at every corner. The figures below come from `signoff sim` of each committed bench.
+The bias, lobuf, bbgm and mix1 benches each hold one row on the figure that their part of the budget rests on, so CI now runs them at every corner. The figures below come from the CI run of 2fbc4ab, and `signoff sim` of each bench gave the same.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
@@ -168,6 +168,10 @@ The worst image rejection over the 30 samples went from 34.615 to 34.608 dBc (sa
 The two configurations took 101 CPU minutes (5654 s for the modulator, 422 s for mix2), against about 234 for the previous revision from the per-run times above. Scheduled on 8 cores from the measured per-run times, CI takes about 15 minutes. The same estimate gives 35 minutes for the previous revision, whose CI run took 56.6 minutes on a machine shared with other runs. It gives 51 minutes for the revision before the settling cut, which took 49.6 minutes in CI. The five waves of tx runs take most of it, and the planted start-up fault now adds about half a minute at the end.
 
 A model bench worth 2.5 tx runs at each of the four corners, with a planted fault that reruns it, would bring the estimate to 24 to 27 minutes. The lower figure holds when the model bench is listed ahead of tx. The fault phase is then the longest single part, because each corner's model run lasts about six minutes on one thread.
+
+### CI run of the block rows
+
+The whole `.ci/run` of 2fbc4ab took 13.4 minutes on 8 cores with nothing else running (804 s, spec 617 s and planted faults 151 s for the modulator, with the drawn core's configuration beside it). The four block benches now run at every corner and add about 12 CPU minutes (a mix1 run takes about 140 s, lobuf 38 s, bbgm 6 s and bias 2 s). The machine was faster than the one of the CI run of ffe8201, since a tx run at tt took 72 s of CPU against about 150 s, so the two CI times do not compare.
 
 ### CI run of revision 3
 
