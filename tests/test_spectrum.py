@@ -47,3 +47,13 @@ def test_measurement_primitives_import_no_block():
     code = "import sys, spectrum; sys.exit(len({'mix2_block', 'saturation', 'tx'} & set(sys.modules)))"
     done = subprocess.run([sys.executable, "-c", code], cwd=ROOT / "tools", capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
+
+
+def test_forward_and_backward_turning_parts_of_a_quadrature_pair():
+    # cos and sin have peak phasors 1 and -j; a pair that turns forward has no backward part, and swapping the
+    # sign of Q turns it the other way
+    assert spectrum.forward(1.0, -1j) == pytest.approx(1.0)
+    assert spectrum.backward(1.0, -1j) == pytest.approx(0.0)
+    assert spectrum.forward(1.0, 1j) == pytest.approx(0.0)
+    assert spectrum.backward(1.0, 1j) == pytest.approx(1.0)
+    assert spectrum.forward(0.5, -0.25j) == pytest.approx(0.375)

@@ -25,8 +25,8 @@ def figures(table):
     hd3 = max(spectrum.db(abs(pair[LO_HD3]) / abs(pair[LO_LINE])) for pair in (in_phase, quadrature))
 
     # I + jQ turns forward. The third harmonic of a compressing pair turns backward and lands on the image.
-    forward = (in_phase[LO_LINE] + 1j * quadrature[LO_LINE]) / 2
-    backward_third = (np.conj(in_phase[LO_HD3]) + 1j * np.conj(quadrature[LO_HD3])) / 2
+    forward = spectrum.forward(in_phase[LO_LINE], quadrature[LO_LINE])
+    backward_third = spectrum.backward(in_phase[LO_HD3], quadrature[LO_HD3])
     if abs(forward) < 0.25 * (abs(in_phase[LO_LINE]) + abs(quadrature[LO_LINE])):
         raise spectrum.DataError("the LO outputs do not turn forward, so I and Q are swapped or out of quadrature")
     return {

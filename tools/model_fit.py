@@ -58,21 +58,11 @@ def rail(table, positive, negative, centre):
     return bins_to_envelope(doubled, centre)
 
 
-def forward(in_phase, quadrature):
-    """Forward-turning envelope of a quadrature pair from its rail envelopes."""
-    return (in_phase + 1j * quadrature) / 2
-
-
-def backward(in_phase, quadrature):
-    """Backward-turning envelope of a quadrature pair, the term in exp(-j w t)."""
-    return (np.conj(in_phase) + 1j * np.conj(quadrature)) / 2
-
-
 def quadrature_pair(table, rails, centre):
     """(forward, backward) envelopes of a pair of rails about the line centre."""
     in_phase = rail(table, rails[0], rails[1], centre)
     quadrature = rail(table, rails[2], rails[3], centre)
-    return forward(in_phase, quadrature), backward(in_phase, quadrature)
+    return spectrum.forward(in_phase, quadrature), spectrum.backward(in_phase, quadrature)
 
 
 def solve(target, regressors, names):
@@ -109,9 +99,9 @@ def lo_phasors(table, rails, lo_periods=spectrum.LO_LINE):
     in_phase, quadrature = lines[0][lo_periods], lines[1][lo_periods]
     third_in_phase, third_quadrature = lines[0][3 * lo_periods], lines[1][3 * lo_periods]
     return {
-        "forward": forward(in_phase, quadrature),
-        "backward": backward(in_phase, quadrature),
-        "third": backward(third_in_phase, third_quadrature),
+        "forward": spectrum.forward(in_phase, quadrature),
+        "backward": spectrum.backward(in_phase, quadrature),
+        "third": spectrum.backward(third_in_phase, third_quadrature),
     }
 
 

@@ -68,6 +68,17 @@ def lines_of(samples):
     return spectrum
 
 
+def forward(in_phase, quadrature):
+    """Forward-turning phasor or envelope of a quadrature pair, the term in exp(+j w t), from its rails' peak
+    phasors."""
+    return (in_phase + 1j * quadrature) / 2
+
+
+def backward(in_phase, quadrature):
+    """Backward-turning phasor or envelope of a quadrature pair, the term in exp(-j w t)."""
+    return (np.conj(in_phase) + 1j * np.conj(quadrature)) / 2
+
+
 def dbm(volts_peak, ohms=LOAD_OHM):
     power = volts_peak ** 2 / (2 * ohms)
     return 10 * math.log10(power / 1e-3) if power > 0 else -math.inf
