@@ -7,7 +7,7 @@ BLOCK_BENCHES := bias lobuf bbgm mix1 mix2-block
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all sim startup cmfb model $(BLOCK_BENCHES) blocks logic flow square-law layout layout-png pytest signoff test mismatch300 crossings datasheet clean
+.PHONY: all sim startup cmfb model $(BLOCK_BENCHES) blocks logic flow square-law layout layout-png pytest signoff test mismatch300 crossings lo-sweeps datasheet clean
 
 all: test
 
@@ -53,6 +53,10 @@ mismatch300: layout
 
 crossings: layout
 	$(PYTHON) tools/crossings.py
+
+# The LO at the mix1 gates (mix1 bench) and at the mix2 tails (mix2_block) at three levels and four corners
+lo-sweeps: layout
+	$(PYTHON) tools/sweeps.py
 
 # Datasheet plots into doc/ and the results tables of README.md and doc/datasheet.md, all from one finished signoff
 # run. RUN_TREE names another clone that holds the run, LABEL how the documents name it (CI run of 0b02686), and

@@ -90,7 +90,7 @@ let lo_open = lo_node/mag(v(loi_p))
 print lo_open
 alterparam alo = $&lo_open
 reset
-save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(gu1) v(loi_p) i(vdd_mix1)
+save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(gu1) v(loi_p) v(xmix1.ga1) i(vdd_mix1)
 + @n.xmix1.xma1.nsg13_lv_nmos[ids] @n.xmix1.xma2.nsg13_lv_nmos[ids] @n.xmix1.xma3.nsg13_lv_nmos[ids]
 + @n.xmix1.xma4.nsg13_lv_nmos[ids] @n.xmix1.xmb1.nsg13_lv_nmos[ids] @n.xmix1.xmb2.nsg13_lv_nmos[ids]
 + @n.xmix1.xmb3.nsg13_lv_nmos[ids] @n.xmix1.xmb4.nsg13_lv_nmos[ids] @n.xmix1.xmc1.nsg13_lv_nmos[ids]
@@ -120,6 +120,7 @@ let ifq_p = v(ifq_p)
 let ifq_n = v(ifq_n)
 let gate_if = v(gu1)
 let lo = v(loi_p)
+let gate_lo = v(xmix1.ga1)
 let idd = -i(vdd_mix1)
 let ids_a1 = @n.xmix1.xma1.nsg13_lv_nmos[ids]
 let ids_a2 = @n.xmix1.xma2.nsg13_lv_nmos[ids]
@@ -159,7 +160,7 @@ let sat_pi1 = @n.xmix1.xmpi1.nsg13_lv_pmos[vds] - @n.xmix1.xmpi1.nsg13_lv_pmos[v
 let sat_pi2 = @n.xmix1.xmpi2.nsg13_lv_pmos[vds] - @n.xmix1.xmpi2.nsg13_lv_pmos[vdss]
 let sat_pq1 = @n.xmix1.xmpq1.nsg13_lv_pmos[vds] - @n.xmix1.xmpq1.nsg13_lv_pmos[vdss]
 let sat_pq2 = @n.xmix1.xmpq2.nsg13_lv_pmos[vds] - @n.xmix1.xmpq2.nsg13_lv_pmos[vdss]
-wrdata mix1.dat ifi_p ifi_n ifq_p ifq_n gate_if lo idd ids_a1 ids_a2 ids_a3 ids_a4 ids_b1 ids_b2 ids_b3 ids_b4
+wrdata mix1.dat ifi_p ifi_n ifq_p ifq_n gate_if lo gate_lo idd ids_a1 ids_a2 ids_a3 ids_a4 ids_b1 ids_b2 ids_b3 ids_b4
 + ids_c1 ids_c2 ids_c3 ids_c4 ids_d1 ids_d2 ids_d3 ids_d4
 + sat_a1 sat_a2 sat_a3 sat_a4 sat_b1 sat_b2 sat_b3 sat_b4 sat_c1 sat_c2
 + sat_c3 sat_c4 sat_d1 sat_d2 sat_d3 sat_d4 sat_tail sat_pi1 sat_pi2 sat_pq1 sat_pq2

@@ -40,6 +40,7 @@ def record(levels=(1.0, 1.0, 1.0, 1.0), image_dbc=-40.0, cim3_dbc=-45.0, q_sign=
         columns[name] = COMMON_MODE + sign * level * SIDE_VOLTS * wave
     columns["gate_if"] = 0.85 * SIDE_VOLTS * np.cos(phase(time, 65)) + 0.4
     columns["lo"] = 0.16 * np.cos(phase(time, 64)) + 0.9
+    columns["gate_lo"] = 0.05 * np.cos(phase(time, 64) + 0.2) + 0.08 * np.cos(phase(time, 1)) + 0.6
     columns["idd"] = 8e-3 + 1e-4 * np.cos(phase(time, 2))
     swings = swings or [0.5] * len(mix1.QUAD_DEVICES)
     for name, swing in zip(mix1.QUAD_DEVICES, swings):
@@ -57,6 +58,7 @@ def test_known_levels_and_lines():
     assert figures["image_dbc"] == pytest.approx(-40.0, abs=0.05)
     assert figures["cim3_dbc"] == pytest.approx(-45.0, abs=0.05)
     assert figures["lo_mv"] == pytest.approx(160.0, rel=1e-3)
+    assert figures["gate_lo_mv"] == pytest.approx(50.0, rel=1e-3)
     assert figures["idd_ma"] == pytest.approx(8.0, rel=1e-3)
     assert figures["if_cm_v"] == pytest.approx(COMMON_MODE, abs=1e-6)
     assert figures["min_current_ratio"] == pytest.approx(0.5, abs=1e-3)

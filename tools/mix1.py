@@ -55,6 +55,7 @@ def figures(table):
         "cim3_dbc": spectrum.db(abs(if_complex[IF_COUNTER_IM3]) / wanted),
         "carrier_dbc": spectrum.db(abs(if_complex[spectrum.LO_LINE]) / wanted),
         "lo_mv": abs(spectrum.lines_of(spectrum.one_period(table, "lo"))[spectrum.LO_LINE]) * 1e3,
+        "gate_lo_mv": abs(spectrum.lines_of(spectrum.one_period(table, "gate_lo"))[spectrum.LO_LINE]) * 1e3,
         "min_current_ratio": smallest_current_ratio(table),
         "idd_ma": float(np.mean(spectrum.one_period(table, "idd"))) * 1e3,
         "if_cm_v": float(np.mean(sum(nodes.values()))) / len(nodes),

@@ -22,6 +22,13 @@ All figures are in dBm against -12 dBm at every corner.
 - **Revision 3 gained 1.3 to 2.4 dB for 6 mA.** The plan widened mix1 by 1.75 and lobuf drove the heavier gates. Its first form also held mix1's current constant and raised the baseband drive when hot, and its review showed that this broke CIM3, the swing rule and the headroom (design review, cases 19 to 24). As built, the IF at the mix1 node rose 16 to 19% for 1.7 times the current, because the wider devices add about 108 fF and 1.3 mS to the node.
 - **Out of reach.** Every lever that remains loads a node that already sets the level. More mix1 width loads the IF node, more mix2 width loads the IF node and lobuf, a larger LO at the mix2 tails leaves the square-root law, and a larger baseband at the mix1 gates costs CIM3 by nearly its fourth power. The 3 mA left at tt would buy under 1 dB. We keep the row open with its three attempts.
 
+## LO levers
+
+The LO at the mix1 gates and the LO at the mix2 tails, each swept at three levels and four corners with everything else as built. The mix1 bench holds lobuf's node at `lo_node`, so the whole first stage sees the scaled LO. mix2_block scales the open-circuit LO that reaches the tail couplings.
+
+<!-- make lo-sweeps: start -->
+<!-- make lo-sweeps: end -->
+
 ## Block benches
 
 The bias, lobuf, bbgm and mix1 benches each hold one row on the figure that their part of the budget rests on, so CI now runs them at every corner. The figures below come from the CI run of 2fbc4ab, and `signoff sim` of each bench gave the same.
