@@ -1,8 +1,10 @@
-LO buffer into mix1 and copies of the mix2 tail gates, quadrature tone through 50 ohm
+LO buffer into mix1 and the mix2 tail gates, quadrature tone through 50 ohm
 
 .include ../design/bias.spice
 .include ../design/lobuf.spice
 .include ../design/mix1.spice
+.include ../design/mix2_in.spice
+.include ../design/mix2.spice
 
 .param vdd=1.2
 .param flo=1.2e9 alo=0.15
@@ -32,27 +34,12 @@ xbb ib_bb ib_bb 0 0 sg13_lv_nmos w=10u l=1u ng=2
 
 * MIX1
 * The baseband ports rest on vcm1, the level that bbgm's outputs hold, and mix1 runs from the main supply.
-* The IF nodes lack mix2_in's upper-gate couplings, which only an IF would feel, and this run carries none.
 xmix1 vdd 0 loi_p loi_n loq_p loq_n vcm1 vcm1 vcm1 vcm1 ifi_p ifi_n ifq_p ifq_n ib_m1 mix1
 
-* MIX2 TAIL GATE COPIES
-* As in mix2_in and mix2, with the tail drains on vdd and the drawn core's gate wiring (extracted, tt)
-xcl1 gl1 loi_p cap_cmim w=12u l=12u
-xcl2 gl2 loi_n cap_cmim w=12u l=12u
-xcl3 gl3 loq_p cap_cmim w=12u l=12u
-xcl4 gl4 loq_n cap_cmim w=12u l=12u
-xrl1 vg2l gl1 0 rppd w=0.5u l=19u b=0
-xrl2 vg2l gl2 0 rppd w=0.5u l=19u b=0
-xrl3 vg2l gl3 0 rppd w=0.5u l=19u b=0
-xrl4 vg2l gl4 0 rppd w=0.5u l=19u b=0
-xmt1 vdd gl1 0 0 sg13_lv_nmos w=180u l=0.13u ng=36
-xmt2 vdd gl2 0 0 sg13_lv_nmos w=180u l=0.13u ng=36
-xmt3 vdd gl3 0 0 sg13_lv_nmos w=180u l=0.13u ng=36
-xmt4 vdd gl4 0 0 sg13_lv_nmos w=180u l=0.13u ng=36
-xcwl1 gl1 0 cparasitic c=45f
-xcwl2 gl2 0 cparasitic c=45f
-xcwl3 gl3 0 cparasitic c=45f
-xcwl4 gl4 0 cparasitic c=45f
+* SECOND STAGE
+* mix2 with its drawn gate wiring and its drains on vdd. The upper gates take the IF nodes, which carry no IF here.
+xmix2_in 0 ifi_p ifi_n ifq_p ifq_n loi_p loi_n loq_p loq_n vg2u vg2l gu1 gu2 gu3 gu4 gu5 gu6 gu7 gu8 gl1 gl2 gl3 gl4 mix2_in
+xmix2 vdd 0 gu1 gu2 gu3 gu4 gu5 gu6 gu7 gu8 gl1 gl2 gl3 gl4 vdd vdd mix2
 
 .option method=gear reltol=1e-4
 .control

@@ -15,8 +15,8 @@ First stage with its real bias, driven as lobuf and bbgm drive it, into the real
 .csparam flo={flo}
 .csparam fif={fif}
 .csparam lo_node={lo_node}
-* bbgm's output resistance per side, and its 80 mV per side for the 200 mV differential input tone
-.param rbb=1050 abb=0.08
+* bbgm's output resistance per side, and its 81 mV per side at tt for the 200 mV differential input tone
+.param rbb=1050 abb=0.081
 
 vdd vdd 0 {vdd}
 * mix1 has its own supply source, so that its current can be read

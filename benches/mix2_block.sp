@@ -10,13 +10,14 @@ Second stage with its coupling, bias and tank, driven as the modulator drives it
 .param flo=1.2e9 fbb=18.75e6 fif={flo+fbb}
 
 * SOURCE IMPEDANCES AND LEVELS
-* An IF node of mix1 is 484 ohm with 414 fF of its own (mix1 bench, ss_hot, at the operating point with the LO
-* off). The open-circuit level leaves 43.1 mV per side at the node behind the extracted core's 175 fF of
+* An IF node of mix1 is 459 ohm with 415 fF of its own (mix1 bench, ss_hot, at the operating point with the LO
+* off). The open-circuit level leaves 61.6 mV per side at the node behind the extracted core's 176 fF of
 * couplings and gate wiring, the level that the whole modulator delivers at ss_hot (tx, extracted).
-* A lobuf output is 300 ohm with 210 fF of mix1 couplings and wiring. The open-circuit level leaves 0.16 V
-* per side behind a 0.12 pF load, with the third harmonic of opposite rotation at -46 dBc, lobuf's limit.
-.param rif=484.4 cif=414.3f aif=0.10484
-.param rlo=300 clo=210f alo=0.2008 hd3=0.005
+* A lobuf output is 300 ohm with 320 fF of mix1 couplings and wiring. The open-circuit level leaves 0.149 V
+* per side behind the tail coupling, lobuf's level at ss_hot on its own bench, with the third harmonic of
+* opposite rotation at -46 dBc, lobuf's limit.
+.param rif=458.6 cif=415.4f aif=0.1437
+.param rlo=300 clo=320f alo=0.2227 hd3=0.005
 
 * SUPPLY
 * Every mix2 current flows through the coils, so vtank reads the block's supply current

@@ -8,7 +8,7 @@ XMB0 ib_bb ib_bb vss vss sg13_lv_nmos w=10u l=1u ng=2 $ 50 uA diode, gate 0.41 V
 * At the 0.9 V input crest the drain sits only 20 to 40 mV above triode, so HD3 depends on the output common mode meeting vcm1.
 XMI1 bbi_n bb_ip source_ip vss sg13_lv_nmos w=120u l=1u ng=12 $ 0.4 mA in moderate inversion, low Vgs keeps 1/gm small against the degeneration
 XMI2 bbi_p bb_in source_in vss sg13_lv_nmos w=120u l=1u ng=12 $ 0.4 mA in moderate inversion, low Vgs keeps 1/gm small against the degeneration
-XRDI source_ip source_in vss rppd w=2u l=14.9u b=0 $ 1.97 kohm against the loads sets a gain of 0.8
+XRDI source_ip source_in vss rppd w=2u l=13.45u b=0 $ 1.78 kohm against the loads sets a gain of 0.87
 
 * I CHANNEL LOADS
 XRLI1 vdd bbi_p vss rppd w=12u l=51u b=0 $ 1.11 kohm drops vdd - vcm1 at 0.4 mA, wide for matching
@@ -48,7 +48,7 @@ XCWI5 cmfb_i vss cparasitic c=10f $ estimated wire
 * Q CHANNEL PAIR
 XMQ1 bbq_n bb_qp source_qp vss sg13_lv_nmos w=120u l=1u ng=12 $ copy of XMI1
 XMQ2 bbq_p bb_qn source_qn vss sg13_lv_nmos w=120u l=1u ng=12 $ copy of XMI2
-XRDQ source_qp source_qn vss rppd w=2u l=14.9u b=0 $ copy of XRDI
+XRDQ source_qp source_qn vss rppd w=2u l=13.45u b=0 $ copy of XRDI
 
 * Q CHANNEL LOADS
 XRLQ1 vdd bbq_p vss rppd w=12u l=51u b=0 $ copy of XRLI1

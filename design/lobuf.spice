@@ -4,13 +4,13 @@
 * XMC sets the drain of XMB to vg less a pair Vgs, which is where the tails' drains sit, so the tails copy
 * ib_lo at their own Vds. A plain diode ran the short tails 20% low at ss_cold.
 XMB reference_drain ib_lo vss vss sg13_lv_nmos w=10u l=0.2u ng=1 $ unit, 50 uA at 5 uA/um
-XMC ib_lo vg reference_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 $ 1/31 of a pair device
+XMC ib_lo vg reference_drain vss sg13_lv_nmos w=5u l=0.13u ng=1 $ 1/38 of a pair device
 XMM pd ib_lo vss vss sg13_lv_nmos w=10u l=0.2u ng=1 $ one unit into the PMOS mirror
 XMP1 pd pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 $ long L for copy accuracy
 XMP2 vg pd vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 $ copy of XMP1 into the replica
 
 * GATE BIAS REPLICA
-XMR vg vg vs_rep vss sg13_lv_nmos w=5u l=0.13u ng=1 $ 1/31 of a pair device at the tail current density
+XMR vg vg vs_rep vss sg13_lv_nmos w=5u l=0.13u ng=1 $ 1/38 of a pair device at the tail current density
 XRR vs_rep vss vss rppd w=1u l=14.5u b=0 $ 3.8 kohm puts the pair sources at 0.25 to 0.32 V
 XCG vg vss cap_cmim w=36u l=36u $ 1.9 pF, holds vg against the four gate feeds
 
@@ -33,15 +33,15 @@ XRIP vg gi_p vss rppd w=0.5u l=38u b=0 $ 19 kohm, corner near 4 MHz with XCIP
 XRIN vg gi_n vss rppd w=0.5u l=38u b=0 $ as XRIP
 
 * I PAIR
-XMI1 loi_p gi_n si_p vss sg13_lv_nmos w=155u l=0.13u ng=31 $ 1.55 mA, wide for a low Vdsat at the crest
-XMI2 loi_n gi_p si_n vss sg13_lv_nmos w=155u l=0.13u ng=31 $ matched to XMI1
-XRSI si_p si_n vss rppd w=4.8u l=3.6u b=0 $ 209 ohm sets the gain with the loads
-XTI1 si_p ib_lo vss vss sg13_lv_nmos w=310u l=0.2u ng=31 $ 31 units of XMB
-XTI2 si_n ib_lo vss vss sg13_lv_nmos w=310u l=0.2u ng=31 $ as XTI1
+XMI1 loi_p gi_n si_p vss sg13_lv_nmos w=190u l=0.13u ng=38 $ 1.9 mA, wide for a low Vdsat at the crest
+XMI2 loi_n gi_p si_n vss sg13_lv_nmos w=190u l=0.13u ng=38 $ matched to XMI1
+XRSI si_p si_n vss rppd w=6.1u l=3.6u b=0 $ 164 ohm sets the gain with the loads
+XTI1 si_p ib_lo vss vss sg13_lv_nmos w=380u l=0.2u ng=38 $ 38 units of XMB
+XTI2 si_n ib_lo vss vss sg13_lv_nmos w=380u l=0.2u ng=38 $ as XTI1
 
 * I LOADS
-XPI1 loi_p cmfb vdd vdd sg13_lv_pmos w=168u l=0.2u ng=28 $ carries the side current, wide for a Vdsat under 0.25 V
-XPI2 loi_n cmfb vdd vdd sg13_lv_pmos w=168u l=0.2u ng=28 $ matched to XPI1
+XPI1 loi_p cmfb vdd vdd sg13_lv_pmos w=204u l=0.2u ng=34 $ carries the side current, wide for a Vdsat under 0.25 V
+XPI2 loi_n cmfb vdd vdd sg13_lv_pmos w=204u l=0.2u ng=34 $ matched to XPI1
 XRLI1 loi_p sense vss rsil w=1u l=85u b=0 $ 590 ohm, above the node reactance, so the level moves little with the rsil corner
 XRLI2 sense loi_n vss rsil w=1u l=85u b=0 $ matched to XRLI1
 
@@ -52,15 +52,15 @@ XRQP vg gq_p vss rppd w=0.5u l=38u b=0 $ as XRIP
 XRQN vg gq_n vss rppd w=0.5u l=38u b=0 $ as XRIP
 
 * Q PAIR
-XMQ1 loq_p gq_n sq_p vss sg13_lv_nmos w=155u l=0.13u ng=31 $ as XMI1
-XMQ2 loq_n gq_p sq_n vss sg13_lv_nmos w=155u l=0.13u ng=31 $ as XMI1
-XRSQ sq_p sq_n vss rppd w=4.8u l=3.6u b=0 $ as XRSI
-XTQ1 sq_p ib_lo vss vss sg13_lv_nmos w=310u l=0.2u ng=31 $ as XTI1
-XTQ2 sq_n ib_lo vss vss sg13_lv_nmos w=310u l=0.2u ng=31 $ as XTI1
+XMQ1 loq_p gq_n sq_p vss sg13_lv_nmos w=190u l=0.13u ng=38 $ as XMI1
+XMQ2 loq_n gq_p sq_n vss sg13_lv_nmos w=190u l=0.13u ng=38 $ as XMI1
+XRSQ sq_p sq_n vss rppd w=6.1u l=3.6u b=0 $ as XRSI
+XTQ1 sq_p ib_lo vss vss sg13_lv_nmos w=380u l=0.2u ng=38 $ as XTI1
+XTQ2 sq_n ib_lo vss vss sg13_lv_nmos w=380u l=0.2u ng=38 $ as XTI1
 
 * Q LOADS
-XPQ1 loq_p cmfb vdd vdd sg13_lv_pmos w=168u l=0.2u ng=28 $ as XPI1
-XPQ2 loq_n cmfb vdd vdd sg13_lv_pmos w=168u l=0.2u ng=28 $ as XPI1
+XPQ1 loq_p cmfb vdd vdd sg13_lv_pmos w=204u l=0.2u ng=34 $ as XPI1
+XPQ2 loq_n cmfb vdd vdd sg13_lv_pmos w=204u l=0.2u ng=34 $ as XPI1
 XRLQ1 loq_p sense vss rsil w=1u l=85u b=0 $ as XRLI1
 XRLQ2 sense loq_n vss rsil w=1u l=85u b=0 $ as XRLI1
 

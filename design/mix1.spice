@@ -28,52 +28,52 @@ XMD4 ifq_n gd4 tail vss sg13_lv_nmos w=56u l=0.3u ng=7 $ matched to XMA1
 * Each gate takes the LO through XC, the baseband and its bias through XR, and the opposite IF node through
 * XN. XN cancels the IF that Cgd feeds back onto the gate, which the device's gm would otherwise turn into
 * about 0.9 mS of load on its own IF node.
-XCA1 loi_p ga1 cap_cmim w=7.49u l=7.49u $ 85 fF, passes about 0.3 of the LO to the gate
-XRA1 bbi_p ga1 vss rppd w=0.5u l=19u b=0 $ 10 kohm, corner near 56 MHz with the gate
+XCA1 loi_p ga1 cap_cmim w=10.55u l=10.55u $ 169 fF, passes about 0.5 of the LO to the gate
+XRA1 bbi_p ga1 vss rppd w=0.5u l=19u b=0 $ 10 kohm, corner near 47 MHz with the gate
 XNA1 ifi_n ga1 cap_cmim w=4.23u l=4.23u $ 27.5 fF, the Cgd of XMA1 in saturation
-XCA2 loi_n ga2 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCA2 loi_n ga2 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRA2 bbi_n ga2 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XNA2 ifi_n ga2 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCA3 loi_p ga3 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCA3 loi_p ga3 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRA3 bbi_n ga3 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XNA3 ifi_p ga3 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCA4 loi_n ga4 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCA4 loi_n ga4 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRA4 bbi_p ga4 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XNA4 ifi_p ga4 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCB1 loq_p gb1 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCB1 loq_p gb1 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRB1 bbq_p gb1 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XNB1 ifi_p gb1 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCB2 loq_n gb2 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCB2 loq_n gb2 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRB2 bbq_n gb2 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XNB2 ifi_p gb2 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCB3 loq_p gb3 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCB3 loq_p gb3 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRB3 bbq_n gb3 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XNB3 ifi_n gb3 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCB4 loq_n gb4 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCB4 loq_n gb4 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRB4 bbq_p gb4 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XNB4 ifi_n gb4 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCC1 loq_p gc1 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCC1 loq_p gc1 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRC1 bbi_p gc1 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XNC1 ifq_n gc1 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCC2 loq_n gc2 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCC2 loq_n gc2 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRC2 bbi_n gc2 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XNC2 ifq_n gc2 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCC3 loq_p gc3 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCC3 loq_p gc3 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRC3 bbi_n gc3 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XNC3 ifq_p gc3 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCC4 loq_n gc4 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCC4 loq_n gc4 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRC4 bbi_p gc4 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XNC4 ifq_p gc4 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCD1 loi_p gd1 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCD1 loi_p gd1 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRD1 bbq_p gd1 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XND1 ifq_n gd1 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCD2 loi_n gd2 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCD2 loi_n gd2 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRD2 bbq_n gd2 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XND2 ifq_n gd2 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCD3 loi_p gd3 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCD3 loi_p gd3 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRD3 bbq_n gd3 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XND3 ifq_p gd3 cap_cmim w=4.23u l=4.23u $ as XNA1
-XCD4 loi_n gd4 cap_cmim w=7.49u l=7.49u $ as XCA1
+XCD4 loi_n gd4 cap_cmim w=10.55u l=10.55u $ as XCA1
 XRD4 bbq_p gd4 vss rppd w=0.5u l=19u b=0 $ as XRA1
 XND4 ifq_p gd4 cap_cmim w=4.23u l=4.23u $ as XNA1
 

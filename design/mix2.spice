@@ -22,10 +22,14 @@ XMU7 casc_qn gu7 tail_q2 vss sg13_lv_nmos w=45u l=0.13u ng=12 $ matched to XMU1
 XMU8 casc_qp gu8 tail_q2 vss sg13_lv_nmos w=45u l=0.13u ng=12 $ matched to XMU1
 
 * CASCODES
-* Gates on vdd, because a replica for them would need its own drop below the supply. L of 0.5 um and
-* 10 um fingers give the lowest threshold and drain capacitance, so the sources sit near 0.55 V at ss_cold.
-XMC1 rf_p vdd casc_ip vss sg13_lv_nmos w=120u l=0.5u ng=12 $ 1 mA at 0.19 V Veff
-XMC2 rf_n vdd casc_in vss sg13_lv_nmos w=120u l=0.5u ng=12 $ matched to XMC1
-XMC3 rf_p vdd casc_qp vss sg13_lv_nmos w=120u l=0.5u ng=12 $ matched to XMC1
-XMC4 rf_n vdd casc_qn vss sg13_lv_nmos w=120u l=0.5u ng=12 $ matched to XMC1
+* Gates on vdd, because a replica for them would need its own drop below the supply. L of 0.35 um puts a
+* third less channel capacitance on the cascode nodes than 0.5 um, which gave 0.7 dB of sideband and 2 dB
+* of image rejection (extracted, tt). 14 um fingers lower the threshold, so the sources still sit near
+* 0.55 V at ss_cold.
+* Fingers wider than 16 um must be avoided. The taller array then sends the upper-gate ports out past the
+* LO spines, and the carrier rises by about 5 dB (extracted, tt).
+XMC1 rf_p vdd casc_ip vss sg13_lv_nmos w=112u l=0.35u ng=8 $ 1 mA at 0.17 V Veff
+XMC2 rf_n vdd casc_in vss sg13_lv_nmos w=112u l=0.35u ng=8 $ matched to XMC1
+XMC3 rf_p vdd casc_qp vss sg13_lv_nmos w=112u l=0.35u ng=8 $ matched to XMC1
+XMC4 rf_n vdd casc_qn vss sg13_lv_nmos w=112u l=0.35u ng=8 $ matched to XMC1
 .ends mix2

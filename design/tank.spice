@@ -1,14 +1,17 @@
 .subckt tank vdd rf_p rf_n out_p out_n
 
 * COILS
-Xcoil_p vdd rf_p coil $ 8 nH, Rp near 0.97 kohm a side
+Xcoil_p vdd rf_p coil $ 8.68 nH, Rp near 1.06 kohm a side
 Xcoil_n vdd rf_n coil $ matched to Xcoil_p
 
 * TAP
 * The tap and the cascode drains hold all the capacitance that resonates the coils, so there is no
 * separate tuning capacitor. A larger tap would load the coils harder but pull the resonance below the line.
-XCS1 rf_p out_p cap_cmim w=15u l=15u $ 0.34 pF shows 50 ohm as 0.6 Rp and tunes the coils to 2.42 GHz
-XCS2 rf_n out_n cap_cmim w=15u l=15u $ matched to XCS1
+* The coils are tuned with the extracted core, which adds about 45 fF to each rf node, so the schematic
+* alone peaks above the line. A smaller tap gives more output at tt, but the larger rf swing then takes the
+* cascodes out of saturation at the trough at tt as well as at ff_cold.
+XCS1 rf_p out_p cap_cmim w=14u l=14u $ 0.30 pF shows 50 ohm as 1.0 kohm and tunes the coils to 2.42 GHz
+XCS2 rf_n out_n cap_cmim w=14u l=14u $ matched to XCS1
 
 * WIRE LOADS
 * The cell has no ground pin, so its wire loads return to vdd

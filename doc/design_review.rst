@@ -6,7 +6,9 @@ worked case. A second reading of the plan added case 8. Cases 9 and 10 came from
 kept here because they change the plan's budget. Cases 11 to 15 come from the review of revision 2, and cases 16 to
 18 from building and drawing it. Cases 19 to 24 come from the review of the first form of "Revision 3: a wider first
 stage", which gave mix1 a constant-current tail and a baseband drive that rises when hot. Cases 25 to 31 come from a
-fresh reading of the landed revision 3, from a clean clone, its netlists and its tx waveforms.
+fresh reading of the landed revision 3, from a clean clone, its netlists and its tx waveforms. Cases 32 to 38 come
+from the review of "Revision 4: more LO at the first stage, lighter tank", which built the plan's first lever in
+scratch copies and ran tx with the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +189,8 @@ fresh reading of the landed revision 3, from a clean clone, its netlists and its
      - the reason is wrong, the conclusion holds
      - The sideband rows of both configurations are held out of reach with three attempt records each, and the records
        carry the measured lever.
-     - ``signoff/attempts/sideband-3.md`` and ``mix2-sideband-3.md``, named by the locked rows; the committed sweep of
-       the tail LO on ``mix2_block`` comes with the fourth attempt
+     - ``signoff/attempts/sideband-3.md`` and ``mix2-sideband-3.md``, named by the locked rows; the tail LO sweep of
+       ``make lo-sweeps``
    * - 26
      - ``make sim``, the README's first command, stopped on a fresh clone with "there is no file build/gds/mix2.gds" at
        every row, because only ``make model`` and ``make test`` drew the layout first.
@@ -219,8 +221,8 @@ fresh reading of the landed revision 3, from a clean clone, its netlists and its
      - the row's best figure is not the best that the architecture gives
      - A fourth attempt takes the levers in the order of their cost to the main figure, within 35 dBc of image with no
        mismatch, 31 dBc at the worst of 30 samples and -42 dBc of CIM3.
-     - not covered yet: the committed sweeps of the LO at the mix1 gates and at the mix2 tails, and the fourth
-       attempt's record, come with revision 4
+     - ``make lo-sweeps`` (the LO at the mix1 gates on the ``mix1`` bench and at the tails on ``mix2_block``, four
+       corners, outside CI); ``signoff/attempts/sideband-4.md``
    * - 30
      - mix2_block's IF source (300 ohm with 350 fF) came from a single-device estimate, not from a bench. mix1's own
        output at the IF line is 484 ohm with 414 fF at ss_hot, and its resistance spans 237 to 484 ohm over the
@@ -236,3 +238,60 @@ fresh reading of the landed revision 3, from a clean clone, its netlists and its
      - minor
      - tx has its own post script (tools/tx.py), and spectrum.py keeps the primitives.
      - a test that imports spectrum.py and finds no block module loaded
+   * - 32
+     - An 85 to 140 fF change of mix1's LO couplings gave 1.35 to 1.40 times the LO at a gate in tx, not 1.5 times,
+       and 2.6 to 3.1 dB of sideband, not 3.3 dB. The plan had sized the couplings from an estimated gate
+       capacitance. The mix1 bench also raises the LO at the mix2 tails when it raises ``lo_node``, and its fixed
+       baseband source reads the IF 1.3 dB high at ss_hot and 1.05 dB low at ff_cold against tx.
+     - the plan's figures were 0.2 to 0.7 dB high
+     - The couplings are 169 fF, sized on the mix1 bench from its new ``gate_lo_mv`` figure (1.50 times at tt, 1.47
+       to 1.54 elsewhere). Every figure of the attempt comes from tx. The mix1 bench's sweep is read for the first
+       stage's own figures, which the tail LO does not move.
+     - the ``mix1`` bench prints ``gate_lo_mv``; ``make lo-sweeps``; rows ``sideband`` and ``mix1_if_level``
+   * - 33
+     - With 1.4 times the IF at the upper gates, the upper device at the IF crest leaves saturation at ss_cold
+       (XMU7 at -10.8 mV, upper gate at 1.015 V, tx, extracted), where the whole stack has 1.08 V, and image
+       rejection there falls from 36.2 to 34.1 dBc.
+     - the square-root cell compresses its IF input at ss_cold
+     - No fix within the stack. Lowering the tail drains takes the same millivolts from the tails, and wider
+       cascodes load the tank. The IF of a single sideband has a constant envelope, so the I and Q cells compress
+       alike, and image rejection at ss_cold stays above 33 dBc. Listed as the open item mix2-headroom.
+     - tx at ss_cold (rows ``irr``, ``cim3``, ``function``); the margins are in ``sideband-4.md``
+   * - 34
+     - Smaller cascodes keep their own margin, because their Vds and Vdsat grow together, and lower the cascode node
+       instead. Halving them to 60 um lowers it by 77 to 101 mV and takes the upper quad 108 mV out of saturation
+       at ss_cold, for 0.4 dB of sideband there (scratch, schematic).
+     - the second lever's budget was wrong
+     - The cascodes keep their width and take L = 0.35 um (112 um in eight fingers), which lowers both their drain
+       capacitance and their Vgs. The upper margins stay within 1 mV of revision 3 at every corner, and the
+       extracted block gains 0.6 to 1.3 dB of sideband and 1.6 to 2.2 dB of image rejection.
+     - row ``sideband`` of ``signoff/mix2.toml`` (extracted, with DRC and LVS of the redrawn core); tx at every corner
+   * - 35
+     - After the first lever alone, the cascodes leave saturation at the rf trough at ff_cold (XMC4 at -22.8 mV, rf
+       from 1.001 to 1.629 V), since ff_cold delivers 1.8 dB more than the row asks and its cascode source sits at
+       0.84 V. A larger coil raises the rf swing further.
+     - the output compresses at ff_cold
+     - The tap is 0.30 pF (8.68 nH coils) rather than the 0.26 pF that gave the most output, which keeps 40 mV on
+       the cascodes at tt for 0.1 dB. At ff_cold the cascodes still leave saturation at the trough. The output of
+       a single sideband has a constant envelope, and image rejection, CIM3 and the 1.2 GHz output at ff_cold
+       hold their rows. Listed as the open item mix2-headroom.
+     - tx at ff_cold; the margins are in ``sideband-4.md``
+   * - 36
+     - The image at tt was already 35.6 dBc after the first lever, so the tail LO had room for about 1.05 times, not
+       1.1 times.
+     - the third lever's budget
+     - The cascode change returned 1.8 dB of image, and the tails take 1.15 times the LO (0.28 pF couplings). tx at
+       tt gives 35.8 dBc with no mismatch and 33.0 dBc at the worst of 30 samples, against 35 and 31.
+     - rows ``irr_typ`` and ``irr_mismatch``; ``irr_mismatch_stretch`` is printed
+   * - 37
+     - The tails keep about 11 mV at the fast, hot, low-supply crossings as built, and more tail LO would take them
+       out of saturation there (estimate).
+     - headroom at a crossing
+     - Checked at the crossings with the final tail coupling.
+     - ``make crossings`` (``mix2_block`` at fast_hot_low and fast_wcs)
+   * - 38
+     - Even with every lever, tt reaches about -12.8 to -13.2 dBm (estimate), short of -12 dBm.
+     - the attempt's aim at tt
+     - A 6% higher bbgm gain (1.84 kohm of degeneration) adds 0.4 dB at every corner, within CIM3's bound
+       (-43.4 dBc at ss_cold). tx gives -11.75 dBm at tt.
+     - row ``sideband`` at tt; row ``cim3``; row ``bbgm_hd3``
