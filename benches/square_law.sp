@@ -10,10 +10,10 @@ vgs gate 0 0
 * The width and finger (5 um) are those of the mix2 tails.
 vd013 drain013 0 {vds}
 vd030 drain030 0 {vds}
-vd050 drain050 0 {vds}
+vd035 drain035 0 {vds}
 x013 drain013 gate 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 $ mix2 tails and upper quads
 x030 drain030 gate 0 0 sg13_lv_nmos w=10u l=0.3u ng=2 $ mix1 quads
-x050 drain050 gate 0 0 sg13_lv_nmos w=10u l=0.5u ng=2 $ mix2 cascodes
+x035 drain035 gate 0 0 sg13_lv_nmos w=10u l=0.35u ng=2 $ mix2 cascodes
 
 .control
 set num_threads=1
@@ -24,22 +24,22 @@ set wr_vecnames
 dc vgs 0 1.3 5m
 let id_l013 = -i(vd013)
 let id_l030 = -i(vd030)
-let id_l050 = -i(vd050)
-wrdata square_law.dat id_l013 id_l030 id_l050
+let id_l035 = -i(vd035)
+wrdata square_law.dat id_l013 id_l030 id_l035
 
 * BOTH ENDS OF THE TEMPERATURE RANGE
 option temp=-40
 dc vgs 0 1.3 5m
 let id_l013 = -i(vd013)
 let id_l030 = -i(vd030)
-let id_l050 = -i(vd050)
-wrdata square_law_cold.dat id_l013 id_l030 id_l050
+let id_l035 = -i(vd035)
+wrdata square_law_cold.dat id_l013 id_l030 id_l035
 
 option temp=85
 dc vgs 0 1.3 5m
 let id_l013 = -i(vd013)
 let id_l030 = -i(vd030)
-let id_l050 = -i(vd050)
-wrdata square_law_hot.dat id_l013 id_l030 id_l050
+let id_l035 = -i(vd035)
+wrdata square_law_hot.dat id_l013 id_l030 id_l035
 .endc
 .end

@@ -13,7 +13,7 @@ from tables import write  # noqa: E402
 VGS = np.round(np.arange(0, 1.3 + 1e-9, 0.005), 6)
 
 # K in A/V^2, Vt in V and theta in 1/V of each length; the hot and cold sweeps shift K and Vt
-DEVICES = {"l013": (11e-3, 0.45, 0.65), "l030": (5.7e-3, 0.31, 0.35), "l050": (3.4e-3, 0.26, 0.17)}
+DEVICES = {"l013": (11e-3, 0.45, 0.65), "l030": (5.7e-3, 0.31, 0.35), "l035": (4.6e-3, 0.28, 0.25)}
 SHIFTS = {"": (1.0, 0.0), "_cold": (1.3, 0.05), "_hot": (0.75, -0.05)}
 
 
@@ -41,7 +41,7 @@ def veff_of(overdrive, theta):
     return 2 * overdrive * (1 + theta * overdrive) / (2 + theta * overdrive)
 
 
-@pytest.mark.parametrize("k, vt, theta", [(11e-3, 0.45, 0.65), (5.7e-3, 0.31, 0.35), (3.4e-3, 0.26, 0.17)])
+@pytest.mark.parametrize("k, vt, theta", list(DEVICES.values()))
 def test_known_curve_is_recovered(k, vt, theta):
     found = square_law.fit(VGS, curve(k, vt, theta))
     assert found.k == pytest.approx(k, rel=1e-3)
@@ -61,7 +61,19 @@ def test_each_length_keeps_its_own_figures():
         assert figures[f"vt_v_{tag}_hot"] == pytest.approx(vt - 0.05, abs=1e-3)
     assert figures["current_factor_l013_150mv"] == pytest.approx(1 / (1 + 0.65 * 0.15), rel=1e-3)
     assert figures["quad_factor_l030_400mv"] == pytest.approx((1 + 0.35 * 0.4) ** -3, rel=3e-3)
-    assert figures["current_factor_l050_190mv"] == pytest.approx(1 / (1 + 0.17 * 0.19), rel=1e-3)
+    assert figures["current_factor_l035_170mv"] == pytest.approx(1 / (1 + 0.25 * 0.17), rel=1e-3)
+    assert figures["quad_factor_l035_400mv"] == pytest.approx((1 + 0.25 * 0.4) ** -3, rel=3e-3)
+    assert veff_of(figures["fit_overdrive_mv_l035_170mv"] / 1e3, 0.25) == pytest.approx(0.17, abs=1e-3)
+
+
+def test_bench_writes_the_columns_that_are_read():
+    deck = (ROOT / "benches" / "square_law.sp").read_text().splitlines()
+    written = [line.split()[2:] for line in deck if line.startswith("wrdata")]
+    assert len(written) == len(square_law.FILES)
+    for columns in written:
+        assert columns == [f"id_{tag}" for tag in square_law.LENGTHS]
+    lengths = {line.split()[0][1:]: line.split()[7] for line in deck if line.startswith("x0")}
+    assert lengths == {"013": "l=0.13u", "030": "l=0.3u", "035": "l=0.35u"}
 
 
 def test_overdrive_at_the_design_veff():
@@ -89,7 +101,7 @@ def test_missing_temperature_fails(tmp_path):
 
 
 def test_garbled_sweep_fails(tmp_path):
-    (tmp_path / "square_law.dat").write_text("v-sweep id_l013 id_l030 id_l050\n0 1e-9 1e-9 1e-9\n0.005 nan-ish 1e-9 1e-9\n")
+    (tmp_path / "square_law.dat").write_text("v-sweep id_l013 id_l030 id_l035\n0 1e-9 1e-9 1e-9\n0.005 nan-ish 1e-9 1e-9\n")
     for suffix in ("_cold", "_hot"):
         write(tmp_path / square_law.FILES[suffix], sweep())
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "square_law.py"), str(tmp_path)],

@@ -8,11 +8,11 @@ from collections import namedtuple
 
 import numpy as np
 
-# Device columns of the bench, for L of 0.13, 0.3 and 0.5 um
-LENGTHS = ("l013", "l030", "l050")
+# Device columns of the bench, for L of 0.13, 0.3 and 0.35 um
+LENGTHS = ("l013", "l030", "l035")
 
 # Overdrives at which the design runs each length (mix2 tails and uppers, mix1 quads, cascodes)
-OVERDRIVES = {"l013": (0.13, 0.15), "l030": (0.2,), "l050": (0.19,)}
+OVERDRIVES = {"l013": (0.13, 0.15), "l030": (0.2,), "l035": (0.17,)}
 COMPARISON = 0.4
 
 # The window starts where sqrt(Id) is steepest. Below that point the kit's devices are in moderate inversion,

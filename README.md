@@ -63,19 +63,20 @@ Written by `make datasheet` from the CI run of 2fbc4ab. A corner column gives th
 
 <!-- make datasheet: results end -->
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 33.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -34.7 dBc (sample 30, limit -25). Over 300 samples (`make mismatch300`, outside CI, on the same circuits) they are 33.6 dBc (sample 161) and -29.6 dBc (sample 156). The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 207.3 um). The sideband misses its limit at every corner after three recorded attempts, and the IF row misses at ss_hot after three. Both stand in `signoff/pending` with their figures, and the design notes give the attempts and the reasons. The five block rows (lobuf_hd3 to bias_bb_current) are the project's own, one on each block bench, so that CI runs every block bench at every corner. The smallest saturation margin of any mix2 device over the sampled period is 38.3 mV at tt, 38.6 mV at ss_hot, 19.1 mV at ss_cold and 39.2 mV at ff_cold (CI run of 2fbc4ab, tx, extracted core). It has no row. At tt the load current at the wanted line is 0.14 of mix2's DC current, against 0.034 in the first cut. The four planted faults are caught in the CI run of 2fbc4ab: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 34.9 to 36.2 dB at every corner.
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 32.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -35.9 dBc (sample 8, limit -25) (CI run of ddf84d5). `make mismatch300` was last run on revision 3, whose worst of 300 samples was 33.6 dBc (sample 161) and -29.6 dBc (sample 156), and has not been run on revision 4. The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 215.3 um). The sideband meets its limit at tt, ss_cold and ff_cold and misses it at ss_hot after four recorded attempts. It stands in `signoff/pending` with its figures, and the design notes give the attempts and the reasons. The five block rows (lobuf_hd3 to bias_bb_current) and the IF row at the upper gates are the project's own. The smallest saturation margin of any mix2 device over the sampled period is 11.6 mV at tt, 25.5 mV at ss_hot, -27.5 mV at ss_cold and -134.5 mV at ff_cold (CI run of ddf84d5, tx, extracted core). It has no row. At ss_cold an upper device leaves saturation at the IF crest, and at ff_cold a cascode at the rf trough, while image rejection, CIM3 and the 1.2 GHz output hold their rows there. This is listed in `signoff/pending` as mix2-headroom. The four planted faults are caught in the CI run of ddf84d5: the disabled start-up device fails startup, a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset, and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement at every corner.
 
-The sideband stands open after three recorded attempts (dBm, limit -12 at every corner). Each attempt has its record in `signoff/attempts/`, which the locked row names, so the row may stand unmet at a release with its best figure:
+The sideband row has four recorded attempts (dBm, limit -12 at every corner). Each has its record in `signoff/attempts/`, so the row may stand unmet at a release with its best figure:
 
 | Attempt | Netlist | tt | ss_hot | ss_cold | ff_cold | Run | Record |
 |---|---|---|---|---|---|---|---|
 | 1, first cut | schematic | -19.8 | -25.2 | -17.1 | -15.5 | whole signoff run of the first cut (6bdfe03) | `sideband-1.md` |
 | 2, revision 2 | mix2 extracted | -18.7 | -24.1 | -16.4 | -15.7 | CI run of d2332b2, tx | `sideband-2.md` |
 | 3, revision 3 | mix2 extracted | -16.9 | -22.8 | -14.8 | -13.3 | CI run of ffe8201, tx | `sideband-3.md` |
+| 4, revision 4 | mix2 extracted | -11.6 | -17.5 | -9.7 | -7.9 | CI run of ddf84d5, tx | `sideband-4.md` |
 
-The drawn core's own sideband row (`mix2-sideband-1.md` to `-3.md`) and the IF row at the upper gates (`if-gate-level-1.md` to `-3.md`) keep three records each in the same folder.
+The drawn core's own sideband row has four records (`mix2-sideband-1.md` to `-4.md`). The IF row at the upper gates kept three records (`if-gate-level-1.md` to `-3.md`) while it missed at ss_hot, and revision 4 meets it at every corner.
 
-Revision 3 (a mix1 1.75 times as wide, with lobuf driving it) gained 1.3 to 2.4 dB for 6 mA. The IF node and the mix2 gates are set by their capacitance and conductance, so more width in either stage loads the same nodes, and mix1's CIM3 holds the baseband drive. We hold the row out of reach in this architecture within the 30 mA supply row (design review, cases 16 and 19 to 21, and the design notes, section Sideband attempts).
+Revision 4 takes 1.5 times the LO at the mix1 gates, short cascodes under larger coils, 1.15 times the LO at the mix2 tails and a 9% higher bbgm gain, for 5.1 to 5.4 dB at every corner and 1.7 mA. Both stages convert in proportion to the mobility, so ss_hot loses it twice and still misses by 5.5 dB. Every lever that is left costs image rejection at tt, CIM3 at ss_cold or the headroom of the mix2 stack, so we hold the row out of reach at ss_hot (design review, cases 32 to 38, and the design notes, section Sideband attempts).
 
 The real-number model (see the model note in `doc/`) is fitted at each corner from three block runs and compared with a transistor tx run of the same corner inside the `model` bench. `make datasheet` tabulates the model bench's figures at each corner from the same run.
 
@@ -153,6 +154,7 @@ which runs the measurement code's tests, draws mix2 (`make layout`), and then ru
 | `make datasheet` | the datasheet's plots into `doc/` and the results tables of this README and the datasheet, from a finished `signoff run` (`RUN_TREE`, `LABEL`, and `LEAVE_OUT=gfsk` until the model bench exists) |
 | `make crossings` | every block bench once at four crossings outside the corners, into the crossings document (outside CI) |
 | `make mismatch300` | tx at 300 fixed-seed mismatch samples, worst image and carrier into the design notes (outside CI) |
+| `make lo-sweeps` | the LO at the mix1 gates (mix1 bench) and at the mix2 tails (mix2_block) at three levels and four corners, into the design notes (outside CI) |
 
 `signoff sim` exits non-zero when a row misses at the corner it ran, so `make sim` ends with an error while the sideband row stands open, after printing every figure and row.
 
@@ -179,4 +181,4 @@ A tx run took 72 s on one thread at tt (`make sim` on a fresh clone of this revi
 | `tools/` | spectral measurement primitives (`spectrum.py`), the tx figures (`tx.py`), saturation margin (`saturation.py`), loop gain (`loopgain.py`), start-up settling (`settle.py`), the model bench and its fits (`model.py`, `model_fit.py`), the GFSK mask figures (`mask.py`), the block benches' figures, the crossings and mismatch reports, the square-law fit (`square_law.py`), the datasheet's plots and results tables (`datasheet.py`), and the generator's reference (`gfsk_reference.py`) and flow report (`flow_report.py`) |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits, the open items and the records of the attempts at the rows held out of reach |
-| `doc/` | datasheet and its plots, design review, design notes, the revision 3 plan, the model note, the generator's note, crossings and the layout picture |
+| `doc/` | datasheet and its plots, design review, design notes, the revision 3 and revision 4 plans, the model note, the generator's note, crossings and the layout picture |

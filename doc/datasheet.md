@@ -14,7 +14,7 @@ The modulator is built from sg13_lv MOS devices on a 1.2 V supply. Bias, start-u
 | lo_qp, lo_qn | input | LO, Q pair, lagging I by 90 degrees | none, AC coupled inside | 0.3 V peak differential at 1.2 GHz |
 | bb_ip, bb_in | input | baseband, I pair | 0.80 V common mode, DC coupled | 200 mV peak differential |
 | bb_qp, bb_qn | input | baseband, Q pair, lagging I by 90 degrees | 0.80 V common mode, DC coupled | 200 mV peak differential |
-| out_p, out_n | output | RF to the PA input | set by the load, AC coupled inside | -16.9 dBm into 100 ohm at tt (64 mV peak differential) |
+| out_p, out_n | output | RF to the PA input | set by the load, AC coupled inside | -11.6 dBm into 100 ohm at tt (118 mV peak differential) |
 
 With Q lagging I on both the LO and the baseband, the wanted line is the upper sideband. Swapping the two pins of either Q pair moves it to 2 fLO - fBB.
 
@@ -77,9 +77,9 @@ Written by `make datasheet` from the CI run of 2fbc4ab. A corner column gives th
 
 <!-- make datasheet: results end -->
 
-The startup column gives the worse of the two ramps, which is the 10 ns ramp at every corner, because the 100 us ramp settled with the supply. The sideband rows of both configurations and the IF row stand in `signoff/pending` with three recorded attempts each, whose records in `signoff/attempts/` the rows name, and the design notes give the reasons (section Sideband attempts). The rows lobuf_hd3, bbgm_hd3, mix1_if_level, bias_lo_current and bias_bb_current are the project's own, one on each block bench, and the design notes give their limits (section Block benches).
+The startup column gives the worse of the two ramps, which is the 10 ns ramp at every corner, because the 100 us ramp settled with the supply. The sideband row is met at tt, ss_cold and ff_cold and missed at ss_hot, and the drawn core's own sideband row, which drives the core at the modulator's ss_hot levels, is missed at every corner. Both stand in `signoff/pending` with four recorded attempts each in `signoff/attempts/`, and the design notes give the reasons (section Sideband attempts). The rows if_gate_level, lobuf_hd3, bbgm_hd3, mix1_if_level, bias_lo_current and bias_bb_current are the project's own, one on each block bench, and the design notes give their limits (section Block benches).
 
-The smallest saturation margin of any mix2 device over the sampled period is 38.3 mV at tt, 38.6 mV at ss_hot, 19.1 mV at ss_cold and 39.2 mV at ff_cold (CI run, tx, extracted core). It has no row. The worst common-mode loop is bbgm's at ff_cold with the baseband pins at their crest, 1.6 degrees above its limit.
+The smallest saturation margin of any mix2 device over the sampled period is 11.6 mV at tt, 25.5 mV at ss_hot, -27.5 mV at ss_cold and -134.5 mV at ff_cold (CI run, tx, extracted core). It has no row. At ss_cold an upper device leaves saturation at the IF crest and at ff_cold a cascode at the rf trough. The signals of a single sideband have a constant envelope, so the I and Q paths compress alike, and image rejection, CIM3 and the 1.2 GHz output hold their rows at both corners. The item is listed in `signoff/pending` as mix2-headroom. The worst common-mode loop is bbgm's at ff_cold with the baseband pins at their crest, 1.6 degrees above its limit.
 
 ### Model against the transistors
 
@@ -115,13 +115,13 @@ The spectrum is drawn by `make datasheet` (tools/datasheet.py) from the tx run a
 
 ![Sideband and image rejection over the corners](datasheet_corners.png)
 
-Drawn by `make datasheet` from the tx runs of the CI run at the four corners (values.csv), with mix2 extracted. The image holds 35.5 dBc or more at every corner, while the sideband follows the mobility of both stages and misses its row at every corner.
+Drawn by `make datasheet` from the tx runs of the CI run at the four corners (values.csv), with mix2 extracted. The image holds 33.5 dBc or more at every corner. The sideband follows the mobility of both stages and meets its row at every corner but ss_hot.
 
 ### Mismatch
 
 ![Image rejection and carrier over 30 mismatch samples](datasheet_mismatch.png)
 
-Drawn by `make datasheet` from the 30 fixed-seed mismatch samples of tx at tt in the CI run, with mix2 extracted. The dotted line is tt without mismatch. The worst image sample misses the 35 dBc stretch row by 1.1 dB, and the worst carrier sample has 9.7 dB of margin.
+Drawn by `make datasheet` from the 30 fixed-seed mismatch samples of tx at tt in the CI run, with mix2 extracted. The dotted line is tt without mismatch. The worst image sample misses the 35 dBc stretch row by 2.1 dB, and the worst carrier sample has 10.9 dB of margin.
 
 ### GFSK record against the in-band mask
 
@@ -133,7 +133,7 @@ Drawn by `make datasheet` from the spectrum that the model bench wrote at tt in 
 
 ![mix2 drawn in common centroid](mix2_layout.png)
 
-The picture is drawn by `make layout-png` (layout/png.py) from the GDS that layout/mix2.py writes. mix2 holds both cells and their cascodes (16 devices) in 84.5 by 207.3 um. In the CI run it has no DRC violation, matches its schematic in LVS (16 devices and 16 ports), and extracts to 951 fF of wiring capacitance.
+The picture is drawn by `make layout-png` (layout/png.py) from the GDS that layout/mix2.py writes. mix2 holds both cells and their cascodes (16 devices) in 84.5 by 215.3 um. In the CI run it has no DRC violation, matches its schematic in LVS (16 devices and 16 ports), and extracts to 951 fF of wiring capacitance.
 
 ## Supply, threshold and overdrive
 
@@ -145,9 +145,9 @@ We measured the kit's term with the square_law bench (`make square-law`). It swe
 |---|---|---|---|---|---|---|---|
 | 0.13 um | mix2 tails and upper quads | 12.7 | 0.461 | 0.80 | 0.81 and 0.76 | 0.31 V | 0.29% |
 | 0.3 um | mix1 quads | 6.42 | 0.319 | 0.51 | 0.65 and 0.43 | 0.33 V | 0.21% |
-| 0.5 um | mix2 cascodes | 3.96 | 0.279 | 0.37 | 0.53 and 0.29 | 0.36 V | 0.16% |
+| 0.35 um | mix2 cascodes | 5.59 | 0.305 | 0.47 | 0.62 and 0.37 | 0.34 V | 0.19% |
 
-These come from `make square-law`, the square_law bench at tt (27 C, with its own sweeps at -40 and 85 C), on the kit's device model alone. Over the four corners theta is 0.76 to 0.92 /V at 0.13 um, 0.45 to 0.74 /V at 0.3 um and 0.31 to 0.59 /V at 0.5 um (`signoff sim signoff/modulator.toml square_law --corner` ss_hot, ss_cold and ff_cold). It rises at cold with the mobility and falls with length, as the velocity part of the term predicts.
+These come from `make square-law`, the square_law bench at tt (27 C, with its own sweeps at -40 and 85 C), on the kit's device model alone. Over the four corners theta is 0.76 to 0.92 /V at 0.13 um, 0.45 to 0.74 /V at 0.3 um and 0.39 to 0.73 /V at 0.35 um (`signoff sim signoff/modulator.toml square_law --corner` ss_hot, ss_cold and ff_cold). It rises at cold with the mobility and falls with length, as the velocity part of the term predicts.
 
 | Length | Overdrive C | Current (1 + theta C)^-1 | Quad conversion (1 + theta C)^-3 | Vgs - Vt of the fit where 2 Id / gm = C |
 |---|---|---|---|---|
@@ -156,14 +156,14 @@ These come from `make square-law`, the square_law bench at tt (27 C, with its ow
 | 0.13 um | 0.4 V | 0.757 | 0.434 (-7.3 dB) | |
 | 0.3 um | 0.2 V, mix1 quads | 0.907 | 0.746 (-2.5 dB) | 142 mV |
 | 0.3 um | 0.4 V | 0.830 | 0.571 (-4.9 dB) | |
-| 0.5 um | 0.19 V, cascodes | 0.935 | 0.817 (-1.8 dB) | 135 mV |
-| 0.5 um | 0.4 V | 0.872 | 0.663 (-3.6 dB) | |
+| 0.35 um | 0.17 V, cascodes | 0.927 | 0.795 (-2.0 dB) | 103 mV |
+| 0.35 um | 0.4 V | 0.843 | 0.599 (-4.5 dB) | |
 
 The quad conversion is the exact small-signal form of K - 3 K' C for a quad at fixed K and C. The design's overdrives are 2 Id / gm values from the kit, which sit at or above the fit's Vgs - Vt (last column), so the losses quoted at C are upper bounds. mix2's square-root cells and the cascodes are not quads, and for them the quad column only shows the size of the term.
 
 - **Low overdrive keeps the term small.** At the design's C of 0.13 to 0.2 V the term costs at most 11% of drain current, against 17 to 24% at 0.4 V in the multiplier lengths, and a quad at 0.2 V loses 2.5 dB of conversion where it would lose 4.9 dB at 0.4 V. To first order the term only lowers a quad's gain (the 3 K' C of equation 30). Distortion enters at second order, through the quad's fourth-order term.
 - **Lower still would leave the square law from below.** The kit's curve only becomes concave near 0.3 V of overdrive, and on the bench's device the mix2 tails' bias (0.13 V of 2 Id / gm) sits 3 mV above the fitted threshold, in moderate inversion. For that reason the design is sized with 2 Id / gm from the kit rather than with Vgs - Vt, and the first cut's mix2 bench found the square-root-domain prediction within 0.2 dB on that basis (design notes, section First cut). mix1 sits higher (142 mV of fitted overdrive), and its own fourth-order term sets the CIM3 floor near -42.5 dBc (design notes, section First stage (revision 2)).
-- **The threshold sets the stack.** sg13_lv_nmos is the kit's 1.2 V core device. At the design's bias the bench's devices need only 0.41 to 0.50 V of Vgs at tt, before body effect. The cascode gates are tied to vdd, so their sources sit one cascode Vgs below the supply. The 0.5 um cascodes have the lowest threshold of the three lengths (0.18 V below the 0.13 um devices, the reverse short-channel effect), which keeps their sources near 0.55 V at ss_cold and leaves the upper quad and the tail about 0.25 V each.
-- **The supply buys stacking and swing, not overdrive.** 1.2 V is the core device's rating, so the headroom cannot grow, and we spend it on the cascode and the drain swing. At 1.08 V the mix2 stack holds the tail, the upper quad, the cascode and about 0.25 V of drain swing, and the smallest saturation margin over the sampled period is 33.7 mV at ss_cold (CI run, tx). mix1's quads, their shared tail and the PMOS sources of the IF loads fit at 1.08 V with about 50 mV to spare.
+- **The threshold sets the stack.** sg13_lv_nmos is the kit's 1.2 V core device. At the design's bias the bench's devices need only 0.41 to 0.50 V of Vgs at tt, before body effect. The cascode gates are tied to vdd, so their sources sit one cascode Vgs below the supply. The 0.35 um cascodes have the lowest threshold of the three lengths (0.16 V below the 0.13 um devices and 14 mV below the 0.3 um devices, the reverse short-channel effect), which keeps their sources near 0.54 V at ss_cold (CI run, tx) and leaves the upper quad and the tail about 0.25 V each.
+- **The supply buys stacking and swing, not overdrive.** 1.2 V is the core device's rating, so the headroom cannot grow, and we spend it on the cascode and the drain swing. At 1.08 V the mix2 stack holds the tail, the upper quad, the cascode and about 0.3 V of drain swing, and with revision 4's IF an upper device leaves saturation by 27.5 mV at the IF crest at ss_cold (CI run, tx). mix1's quads, their shared tail and the PMOS sources of the IF loads fit at 1.08 V with about 50 mV to spare.
 
 The square_law bench is listed in signoff/modulator.toml without a row, so `signoff run` leaves it out and it costs CI no time. Its figures are printed by `make square-law` or by `signoff sim` at any corner.

@@ -4,7 +4,7 @@ Each note is a failure met while building the modulator, with its cause and what
 
 ## Sideband attempts
 
-The sideband row is open after three attempts, and we hold it out of reach in this architecture within the 30 mA supply row. Each attempt has its record in `signoff/attempts/` (sideband-1.md to sideband-3.md), which the locked row names, and the drawn core's row and the IF row have three records each in the same form.
+The sideband row is met at tt, ss_cold and ff_cold after four attempts and missed at ss_hot, and we hold it out of reach there in this architecture within the 30 mA supply row. Each attempt has its record in `signoff/attempts/` (sideband-1.md to sideband-4.md), and the drawn core's row has four records in the same form. The locked row names the first three.
 
 | Attempt | Netlist | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|---|
@@ -12,22 +12,154 @@ The sideband row is open after three attempts, and we hold it out of reach in th
 | 2, revision 2 | mix2 as a schematic with estimated wire loads | -16.3 | -21.0 | -14.0 | -14.3 | `signoff sim` of tx before mix2 was drawn, not reproduced by this revision |
 | 2, revision 2 | mix2 extracted | -18.7 | -24.1 | -16.4 | -15.7 | CI run of d2332b2, tx |
 | 3, revision 3 | mix2 extracted | -16.9 | -22.8 | -14.8 | -13.3 | CI run of ffe8201, tx |
+| 4, revision 4 | mix2 extracted | -11.6 | -17.5 | -9.7 | -7.9 | CI run of ddf84d5, tx |
 
 All figures are in dBm against -12 dBm at every corner.
 
-- **Both stages convert in proportion to K.** A square-law multiplier gives sqrt(Ku Kt) v_LO v_IF in the second stage and 4 K x y in the first, so ss_hot loses the mobility twice. The IF at an upper gate is 53.8 mV at tt and 35.7 mV at ss_hot (CI run of ffe8201, tx), and the sideband spans 9.5 dB over the corners.
-- **The IF node is set by its capacitance and conductance.** mix1's IF node held about 370 fF in revision 2, 350 ohm at 1.22 GHz, so an rsil load cannot hold the IF over temperature. At the swing rule the IF current grows with mix1's current, but the devices that carry it load the same node.
-- **Wider upper devices do not help.** The second stage's output grows as the square root of the upper width while the IF at its gates falls with the added capacitance, and the two balance near the 45 um chosen. With 130 fF of couplings allowed on an IF node mix2 runs at 4.7 mA, against the 11 mA that the plan of revision 2 budgeted.
-- **The drawn core costs 2.4 dB at tt.** Its gate wiring adds about 30 fF to each upper gate and 45 fF to each tail gate (extraction of revision 2). The kit's model also gives a device of twelve fingers (ng = 12), as the schematic draws it, about a third less gate capacitance at 1.2 GHz than the twelve single-finger devices that the extraction holds: 32 against 48.5 fF for an upper device (scratch AC deck, tt). Both add to the load of the IF node.
-- **Revision 3 gained 1.3 to 2.4 dB for 6 mA.** The plan widened mix1 by 1.75 and lobuf drove the heavier gates. Its first form also held mix1's current constant and raised the baseband drive when hot, and its review showed that this broke CIM3, the swing rule and the headroom (design review, cases 19 to 24). As built, the IF at the mix1 node rose 16 to 19% for 1.7 times the current, because the wider devices add about 108 fF and 1.3 mS to the node.
-- **Out of reach.** Every lever that remains loads a node that already sets the level. More mix1 width loads the IF node, more mix2 width loads the IF node and lobuf, a larger LO at the mix2 tails leaves the square-root law, and a larger baseband at the mix1 gates costs CIM3 by nearly its fourth power. The 3 mA left at tt would buy under 1 dB. We keep the row open with its three attempts.
+- **Both stages convert in proportion to K.** A square-law multiplier gives sqrt(Ku Kt) v_LO v_IF in the second stage and 4 K x y in the first, so ss_hot loses the mobility twice. The IF at an upper gate is 80.2 mV at tt and 50.9 mV at ss_hot (CI run of ddf84d5, tx), and the sideband spans 9.6 dB over the corners.
+- **The IF node is set by its capacitance and conductance.** mix1's IF node holds about 400 fF and 3 mS, so the IF follows the IF current, and any width added to mix1 or to the mix2 upper devices loads the same node. Revision 3 gained 16 to 19% of IF for 1.7 times mix1's current.
+- **The LO at the mix1 gates was the cheapest lever.** The quad's output is linear in its LO, and the LO's share of the quad's fourth-order term lands on an IF at 3 fLO - fBB, which reaches the image only through the IF node's roll-off. 1.5 times the LO at the gates gave 2.7 to 3.4 dB more IF at every corner, with the IF image 66 dBc down and the quads' current floor at 0.064 (mix1 bench, revision 4). It needs couplings twice as large, and lobuf 1.45 mA more to hold its level under them.
+- **Short cascodes, not small ones.** A smaller cascode keeps its own margin and lowers its source, which takes the upper devices out of saturation at ss_cold. L = 0.35 um at the same width lowers both the drain capacitance and the Vgs, and gave 0.6 to 1.3 dB of sideband and 1.6 to 2.2 dB of image rejection on the drawn core. The smaller drains let the coils grow from 8 to 8.68 nH at Q 8.
+- **The LO at the tails trades image for output.** 1.2 times the LO gives 1.5 to 1.6 dB of sideband and costs 2.5 to 2.9 dB of image rejection and 23 to 25 mV of tail margin at every corner (make lo-sweeps on revision 3). Revision 4 spends 1.15 times, which leaves 35.8 dBc at tt with no mismatch and 32.9 dBc at the worst of 30 samples, against the 35 and 31 dBc that it keeps.
+- **The baseband is held by CIM3.** mix1's CIM3 grows with the square of the baseband against the wanted line. bbgm's gain of 0.87 leaves CIM3 at -43.0 dBc at ss_cold, 3 dB inside the row.
+- **The stack has no millivolts left.** The cascode gates sit on vdd, so at ss_cold with 1.08 V the cascode sources are near 0.54 V, and the tails and upper devices share that with the LO and IF swings on top. With revision 4's IF an upper device leaves saturation at the IF crest at ss_cold, and with its output swing a cascode leaves saturation at the rf trough at ff_cold. Both are listed as an open item.
+- **Out of reach at ss_hot.** ss_hot misses by 5.5 dB. Every lever that is left costs a bound (make lo-sweeps on revision 4, section LO levers): the tail LO costs image rejection at tt, the baseband costs CIM3 at ss_cold, a larger IF costs the headroom at ss_cold, and a smaller tap the cascode margin at tt. The 1.4 mA left at tt would buy well under 1 dB.
 
 ## LO levers
 
 The LO at the mix1 gates and the LO at the mix2 tails, each swept at three levels and four corners with everything else as built. The mix1 bench holds lobuf's node at `lo_node`, so the whole first stage sees the scaled LO. mix2_block scales the open-circuit LO that reaches the tail couplings.
 
+The mix1 bench also feeds the mix2 tail couplings from the same nodes, so its sweep raises the tail LO too. The first stage's own figures do not depend on it. Its baseband is a fixed source at bbgm's tt level, so its IF reads about 1.3 dB high at ss_hot and 1 dB low at ff_cold against tx, and every figure of the attempt comes from tx.
+
+The tables of revision 3, which set the plan of revision 4, come from `make lo-sweeps` at e81d77e and are copied here:
+
+| mix1, lo_node | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gate_lo_mv, 1 times (0.16) | 53.05 | 57.95 | 53.89 | 47.34 |
+| gate_lo_mv, 1.35 times (0.216) | 71.94 | 78.69 | 72.92 | 64.06 |
+| gate_lo_mv, 1.5 times (0.24) | 80.14 | 87.71 | 81.14 | 71.28 |
+| if_gate_mv, 1 times (0.16) | 52.83 | 41.38 | 62.38 | 60.24 |
+| if_gate_mv, 1.35 times (0.216) | 70.1 | 54.67 | 82.38 | 80.36 |
+| if_gate_mv, 1.5 times (0.24) | 77.17 | 60.04 | 90.45 | 88.71 |
+| cim3_dbc, 1 times (0.16) | -44.32 | -43.84 | -43.9 | -44.86 |
+| cim3_dbc, 1.35 times (0.216) | -44.21 | -43.83 | -43.67 | -44.63 |
+| cim3_dbc, 1.5 times (0.24) | -44.17 | -43.82 | -43.58 | -44.52 |
+| image_dbc, 1 times (0.16) | -71.42 | -70.61 | -68.95 | -72.21 |
+| image_dbc, 1.35 times (0.216) | -67.46 | -66.48 | -64.17 | -67.88 |
+| image_dbc, 1.5 times (0.24) | -66.42 | -65.28 | -63.15 | -66.76 |
+| min_current_ratio, 1 times (0.16) | 0.1275 | 0.1182 | 0.1365 | 0.1511 |
+| min_current_ratio, 1.35 times (0.216) | 0.0736 | 0.0651 | 0.0784 | 0.0955 |
+| min_current_ratio, 1.5 times (0.24) | 0.0559 | 0.0484 | 0.0589 | 0.0759 |
+| quad_margin_mv, 1 times (0.16) | 128.8 | 71.37 | 93.28 | 190.1 |
+| quad_margin_mv, 1.35 times (0.216) | 98.58 | 46.03 | 59.75 | 156.2 |
+| quad_margin_mv, 1.5 times (0.24) | 85.97 | 35.45 | 46.12 | 142.1 |
+| source_margin_mv, 1 times (0.16) | 116.5 | 67.79 | 92.2 | 170.6 |
+| source_margin_mv, 1.35 times (0.216) | 92.8 | 48.52 | 65.68 | 143.6 |
+| source_margin_mv, 1.5 times (0.24) | 82.88 | 40.34 | 54.77 | 132.2 |
+
+| mix2_block, alo | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gate_lo_mv, 1 times (0.2008) | 113.8 | 122.2 | 117.7 | 103.8 |
+| gate_lo_mv, 1.2 times (0.24096) | 136.7 | 146.8 | 141.4 | 124.6 |
+| gate_lo_mv, 1.5 times (0.3012) | 171.2 | 184 | 177.3 | 156.1 |
+| sideband_dbm, 1 times (0.2008) | -20.87 | -22.5 | -18.99 | -19.55 |
+| sideband_dbm, 1.2 times (0.24096) | -19.3 | -20.95 | -17.47 | -17.99 |
+| sideband_dbm, 1.5 times (0.3012) | -17.41 | -19.1 | -15.67 | -16.12 |
+| irr_db, 1 times (0.2008) | 37.26 | 35.72 | 36.19 | 39.22 |
+| irr_db, 1.2 times (0.24096) | 34.72 | 33 | 33.36 | 36.62 |
+| irr_db, 1.5 times (0.3012) | 31.6 | 29.62 | 29.77 | 33.48 |
+| carrier_dbc, 1 times (0.2008) | -46.18 | -44.55 | -46.39 | -47.85 |
+| carrier_dbc, 1.2 times (0.24096) | -44.78 | -43.18 | -45.03 | -46.42 |
+| carrier_dbc, 1.5 times (0.3012) | -43.18 | -41.61 | -43.48 | -44.75 |
+| sat_tail_mv, 1 times (0.2008) | 41.78 | 34.98 | 37.07 | 44.12 |
+| sat_tail_mv, 1.2 times (0.24096) | 18.09 | 9.78 | 12.14 | 22.22 |
+| sat_tail_mv, 1.5 times (0.3012) | -17.17 | -27.73 | -24.83 | -10.33 |
+| sat_upper_mv, 1 times (0.2008) | 213.2 | 70.43 | 54.53 | 363.4 |
+| sat_upper_mv, 1.2 times (0.24096) | 203.7 | 59.77 | 44.89 | 355.3 |
+| sat_upper_mv, 1.5 times (0.3012) | 188.9 | 43.23 | 30.19 | 342.7 |
+| idd_ma, 1 times (0.2008) | 4.663 | 4.181 | 4.775 | 5.279 |
+| idd_ma, 1.2 times (0.24096) | 4.872 | 4.384 | 5.045 | 5.49 |
+| idd_ma, 1.5 times (0.3012) | 5.25 | 4.748 | 5.527 | 5.871 |
+
+The section below is rewritten by each run of `make lo-sweeps`. The levels are scaled from each deck's own value, so a later run sweeps around the circuit as built.
+
+
 <!-- make lo-sweeps: start -->
+Written by `make lo-sweeps` (tools/sweeps.py), which runs each bench at the four corners with `signoff sim signoff/modulator.toml BENCH --at`, the drawn mix2 extracted, outside CI.
+
+| mix1, lo_node | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gate_lo_mv, 1 times (0.16) | 79.54 | 85.09 | 80.28 | 72.72 |
+| gate_lo_mv, 1.35 times (0.216) | 108.5 | 116.3 | 109.1 | 98.8 |
+| gate_lo_mv, 1.5 times (0.24) | 121.2 | 130 | 121.8 | 110.2 |
+| if_gate_mv, 1 times (0.16) | 75.44 | 56.9 | 85.51 | 90.43 |
+| if_gate_mv, 1.35 times (0.216) | 98 | 73.36 | 110.1 | 118.5 |
+| if_gate_mv, 1.5 times (0.24) | 106.6 | 79.44 | 119.1 | 129.5 |
+| cim3_dbc, 1 times (0.16) | -45.01 | -44.72 | -44.79 | -45.36 |
+| cim3_dbc, 1.35 times (0.216) | -44.74 | -44.4 | -44.55 | -44.98 |
+| cim3_dbc, 1.5 times (0.24) | -44.49 | -44.16 | -44.48 | -44.81 |
+| image_dbc, 1 times (0.16) | -69.69 | -68.51 | -66.27 | -70.3 |
+| image_dbc, 1.35 times (0.216) | -67.04 | -64.81 | -63.9 | -67.82 |
+| image_dbc, 1.5 times (0.24) | -66.79 | -63.67 | -63.87 | -67.32 |
+| min_current_ratio, 1 times (0.16) | 0.0653 | 0.0622 | 0.0711 | 0.0798 |
+| min_current_ratio, 1.35 times (0.216) | 0.0218 | 0.0206 | 0.0216 | 0.0294 |
+| min_current_ratio, 1.5 times (0.24) | 0.0124 | 0.0119 | 0.0111 | 0.017 |
+| quad_margin_mv, 1 times (0.16) | 89.12 | 41.42 | 53.71 | 139.7 |
+| quad_margin_mv, 1.35 times (0.216) | 47.75 | 7.388 | 10.49 | 91.53 |
+| quad_margin_mv, 1.5 times (0.24) | 31.48 | -6.08 | -5.895 | 72.42 |
+| source_margin_mv, 1 times (0.16) | 85.36 | 45.34 | 61.26 | 129.9 |
+| source_margin_mv, 1.35 times (0.216) | 52.55 | 18.88 | 26.83 | 90.59 |
+| source_margin_mv, 1.5 times (0.24) | 39.44 | 8.136 | 13.49 | 74.59 |
+
+| mix2_block, alo | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gate_lo_mv, 1 times (0.2227) | 124.9 | 133.3 | 128.5 | 114.8 |
+| gate_lo_mv, 1.2 times (0.26724) | 150.1 | 160.1 | 154.5 | 138 |
+| gate_lo_mv, 1.5 times (0.33405) | 188.1 | 200.7 | 193.9 | 172.9 |
+| sideband_dbm, 1 times (0.2227) | -16.04 | -17.48 | -14.17 | -15.05 |
+| sideband_dbm, 1.2 times (0.26724) | -14.5 | -15.97 | -12.69 | -13.52 |
+| sideband_dbm, 1.5 times (0.33405) | -12.67 | -14.19 | -10.98 | -11.68 |
+| irr_db, 1 times (0.2227) | 37.37 | 35.24 | 35.3 | 39.13 |
+| irr_db, 1.2 times (0.26724) | 34.69 | 32.35 | 32.24 | 36.49 |
+| irr_db, 1.5 times (0.33405) | 31.26 | 28.78 | 28.43 | 33.15 |
+| carrier_dbc, 1 times (0.2227) | -50.21 | -48.9 | -50.26 | -51.42 |
+| carrier_dbc, 1.2 times (0.26724) | -48.85 | -47.57 | -48.95 | -50 |
+| carrier_dbc, 1.5 times (0.33405) | -47.31 | -46.1 | -47.51 | -48.35 |
+| sat_tail_mv, 1 times (0.2227) | 31.18 | 24.94 | 26.31 | 33.07 |
+| sat_tail_mv, 1.2 times (0.26724) | 5.204 | -2.49 | -0.8274 | 8.881 |
+| sat_tail_mv, 1.5 times (0.33405) | -33.3 | -43.16 | -40.87 | -26.89 |
+| sat_upper_mv, 1 times (0.2227) | 191.1 | 51.53 | 26.35 | 337.7 |
+| sat_upper_mv, 1.2 times (0.26724) | 179.8 | 39.46 | 15.24 | 327.6 |
+| sat_upper_mv, 1.5 times (0.33405) | 162.7 | 21.46 | -1.027 | 312 |
+| idd_ma, 1 times (0.2227) | 4.775 | 4.283 | 4.904 | 5.4 |
+| idd_ma, 1.2 times (0.26724) | 5.026 | 4.522 | 5.222 | 5.657 |
+| idd_ma, 1.5 times (0.33405) | 5.474 | 4.948 | 5.787 | 6.115 |
 <!-- make lo-sweeps: end -->
+
+The run above is of revision 4 (ddf84d5), whose levels are the 1 times rows. Both levers are spent there. 1.35 times more LO at the mix1 gates leaves the quads 7 mV of drain margin and 2% of their mean current at the trough at ss_hot, and 1.5 times takes them out of saturation. 1.2 times more LO at the tails gives 1.5 dB at every corner but takes image rejection at tt under 35 dBc and the tails out of saturation at ss_hot and ss_cold.
+
+## Revision 4
+
+Revision 4 takes the mix1 LO, short cascodes under larger coils, a little more tail LO and a little more baseband gain, in that order. Its review is in the design review, cases 32 to 38. Figures are from tx of the CI run of ddf84d5 unless named.
+
+| Figure (tx, mix2 extracted) | Revision 3 | Revision 4 |
+|---|---|---|
+| sideband at tt / ss_hot / ss_cold / ff_cold (dBm) | -16.9 / -22.8 / -14.8 / -13.3 | -11.6 / -17.5 / -9.7 / -7.9 |
+| image rejection, no mismatch (dBc) | 37.0 / 35.5 / 36.2 / 39.3 | 35.8 / 34.7 / 33.5 / 34.3 |
+| image rejection, worst of 30 at tt (dBc) | 33.9 (sample 3) | 32.9 (sample 3) |
+| CIM3 (dBc) | -43.7 / -44.3 / -42.8 / -43.5 | -43.7 / -44.5 / -43.0 / -43.5 |
+| supply current at tt (mA) | 26.9 | 28.6 |
+
+- **The couplings were sized from an estimate.** 140 fF from an estimated gate capacitance gave 1.35 to 1.40 times the LO at a gate in tx. The mix1 bench now prints the LO at a gate (`gate_lo_mv`), and 169 fF gives 1.50 times at tt and 1.47 to 1.54 elsewhere.
+- **Larger couplings shunt the baseband.** The gate's capacitance behind its 10 kohm rose, and the baseband corner moved from 62 to 47 MHz at tt, which costs 0.47 dB of baseband at the gate behind bbgm's 1050 ohm (scratch AC deck, tt). The IF therefore rose 3.0 dB at tt rather than the 3.3 dB of the first sweep (mix1 bench), and CIM3 fell by about 1 dB, which left room for bbgm's higher gain.
+- **lobuf fell 12% under the heavier gates.** Its node went from 167 to 147 mV at tt with the old sizes (lobuf bench, still with its copies of the tail gates). 38 units with 164 ohm of degeneration restore the level at 1.45 mA more. With the real second stage as its load the level is 149 to 168 mV over the corners and HD3 -53.3 dBc or better (lobuf bench). Scaling the degeneration with the units left ss_hot 4% low, and a larger rsil load helped ff_cold most, where rsil is lowest.
+- **The lobuf bench held copies of the tail gates.** Revision 4 changed the tail couplings, which the copies would have missed. The bench now loads lobuf with the real mix2_in and the extracted mix2 with its drains on vdd, and the real gate wiring lowers lobuf's level by about 7 mV against the copies' 45 fF estimate (lobuf bench, tt).
+- **Smaller cascodes starve the upper devices.** Halving the cascodes lowered their sources by 77 to 101 mV and took an upper device 108 mV out of saturation at ss_cold (scratch, schematic). Shortening them to L = 0.35 um at the same width lowers both their drain capacitance and their Vgs.
+- **Wide cascode fingers raised the carrier through the layout.** With four fingers of 20 um or more the array grew taller, and the script routed the upper-gate ports out past the LO spines, which added about 3 fF of LO to two upper gates. The carrier rose by about 5 dB (extracted, tt). Eight fingers of 14 um avoid it.
+- **Schematic tuning misleads the tank.** The extracted core adds about 45 fF to each rf node, so a tank tuned on the schematic gained 0.67 dB there and 0.20 dB extracted. The coils and taps were tuned on extracted candidates.
+- **The cascode threshold probes must follow the finger width.** Probes of 10 um fingers read the margin of 14 um fingers about 20 mV high, so the probes now use the cascodes' own finger.
+- **The tap trades output for cascode margin.** A 0.26 pF tap with 9.36 nH coils gave the most output, but the cascodes kept 16 mV at tt before the tail LO and baseband rose. The 0.30 pF tap with 8.68 nH costs 0.1 dB and keeps 40 mV there at the same drive (scratch tx, tt).
+- **Two mix2 devices leave saturation for part of a cycle.** An upper device at the IF crest at ss_cold (-27.5 mV) and a cascode at the rf trough at ff_cold (-134.5 mV). ff_cold delivers 4 dB more than the row asks, and its cascode sources sit at 0.84 V. The signals of a single sideband have a constant envelope, so I and Q compress alike, and image rejection, CIM3 and the 1.2 GHz output hold their rows at both corners. No row reads the margin, and the item is listed as mix2-headroom.
 
 ## Block benches
 
@@ -97,12 +229,13 @@ Revision 3 widens every mix1 device and coupling by 1.75 at the same current den
 
 ## Crossings
 
-The block benches ran once at four crossings outside CI (make crossings), on revision 3 with the block benches' rows and loads of this revision, and the table is in the crossings document. The crossings run now reads the block rows too, and three misses stand.
+The block benches ran once at four crossings outside CI (make crossings), on revision 4 with its block rows and loads, and the table is in the crossings document. Three misses stand, all from before revision 4.
 
-- **bbgm at fast and hot with a low supply.** At ff, 85 C and 1.08 V its HD3 is -36.4 dBc, and -31.9 dBc with wcs passives, with the real mix1 as its load (revision 2: -35.5 and -31.1 dBc with copies of the mix1 gates). Both miss the -50 dBc of the bbgm_hd3 row. vcm1 follows the quads' threshold down to 0.70 V there while bbgm's input devices need a higher drain at the input crest. This is listed in the open items.
-- **The bias currents fall just under 20% at fast and hot with wcs passives.** At ff, 85 C, 1.08 V and wcs passives lobuf's current is 0.796 and bbgm's 0.794 of their design value, against the 0.8 of the bias rows (bias bench, fast_wcs). lobuf's HD3 there is -55.6 dBc, 9.6 dB inside its row, so only bbgm's linearity is hurt. This is listed in the open items.
-- **The IF falls further there.** mix1 delivers 48.7 and 50.0 mV at its IF node at the two fast and hot crossings, against 66.2 mV at tt (CI run of ffe8201, tx), which adds to the open sideband. Revision 2 delivered 40.6 and 41.5 mV there.
-- **mix2's tails keep about 10 mV of margin there.** At those crossings the smallest saturation margin of the block alone is 11.6 and 10.5 mV, at the drive that the modulator gives at ss_hot. No row reads it.
+- **bbgm at fast and hot with a low supply.** At ff, 85 C and 1.08 V its HD3 is -36.1 dBc, and -31.8 dBc with wcs passives, with the real mix1 as its load (revision 3: -36.4 and -31.9 dBc). Both miss the -50 dBc of the bbgm_hd3 row. vcm1 follows the quads' threshold down to 0.70 V there while bbgm's input devices need a higher drain at the input crest. This is listed in the open items.
+- **The bias currents fall just under 20% at fast and hot with wcs passives.** At ff, 85 C, 1.08 V and wcs passives lobuf's current is 0.796 and bbgm's 0.794 of their design value, against the 0.8 of the bias rows (bias bench, fast_wcs). lobuf's HD3 there is -51.8 dBc, 5.8 dB inside its row, so only bbgm's linearity is hurt. This is listed in the open items.
+- **The IF falls further there.** mix1 delivers 69.5 and 68.8 mV at its IF node at the two fast and hot crossings, against 91.7 mV at tt (mix1 bench), which adds to the open sideband at ss_hot.
+- **The quads come close to cut-off there.** With 1.5 times the LO the smallest quad current over its mean is 0.044 and 0.032 at the two fast and hot crossings (mix1 bench), against 0.067 at tt. CIM3 and the IF image hold -44.3 and -69.2 dBc or better there.
+- **mix2's tails keep about 1 mV of margin there.** With 1.15 times the LO at the tails, the block's smallest saturation margin is 1.7 and 0.8 mV at those crossings, at the drive that the modulator gives at ss_hot (mix2_block). The upper devices keep 14.3 mV at slow_cold and 1.7 mV at slow_bcs at that drive, and the larger IF that the modulator delivers when cold takes them out of saturation at the crest, as at ss_cold. No row reads the margin, and it is part of the open item mix2-headroom.
 
 ## Mismatch
 

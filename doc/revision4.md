@@ -67,3 +67,25 @@ Each 1.2 times of tail LO buys 1.5 to 1.6 dB and costs 2.5 to 2.9 dB of image, s
 | and 1.1 times the tail LO (+0.8 dB) | -11.8 to -11.3 | -17.7 to -17.2 | -9.7 to -9.2 | -8.2 to -7.7 |
 
 Image rejection at tt should fall by about 1.5 dB, to about 35.5 dBc, and the worst of 30 samples to about 32.5 dBc. The supply current at tt should be about 28.8 mA. ss_hot still misses by about 5.5 dB, so the row stays out of reach there.
+
+## After the review
+
+The review built the first lever in scratch copies and ran tx with the extracted core (design review, cases 32 to 38). The plan was changed as follows before it was built.
+
+- 140 fF couplings gave only 1.35 to 1.40 times the LO at a gate. The couplings are 169 fF, sized on the mix1 bench from the LO at a gate, and lobuf takes 38 units (1.45 mA more).
+- Smaller cascodes lower their own sources and take the upper devices out of saturation at ss_cold. The cascodes keep their width and take L = 0.35 um in eight 14 um fingers, which cuts both their drain capacitance and their Vgs. The coils are 8.68 nH and the taps 0.30 pF, which keeps the cascodes in saturation at tt.
+- The first lever alone left 35.6 dBc of image at tt, but the short cascodes returned 1.8 dB of it, so the tails take 1.15 times the LO.
+- The levers above still left tt near -12.9 dBm. bbgm's gain rises from 0.80 to 0.87, as far as CIM3 keeps 3 dB inside its row at ss_cold.
+- At ss_cold an upper device and at ff_cold a cascode leave saturation for part of each cycle. No fix fits the stack at 1.08 V, and the item is listed as open.
+
+## Result
+
+The CI run of ddf84d5 (tx, mix2 extracted) gives the figures below. Image rejection with no mismatch is 35.8 dBc at tt and 33.5 dBc or more at every corner, the worst of the 30 samples at tt is 32.9 dBc, CIM3 is -43.0 dBc or better, and the supply current at tt is 28.6 mA.
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Sideband (dBm) | -11.6 | -17.5 | -9.7 | -7.9 |
+| IF at an upper gate (mV) | 80.2 | 50.9 | 85.2 | 107.9 |
+
+The row is met at tt, ss_cold and ff_cold and missed at ss_hot by 5.5 dB.
+
