@@ -6,7 +6,7 @@ worked case. A second reading of the plan added case 8. Cases 9 and 10 came from
 kept here because they change the plan's budget. Cases 11 to 15 come from the review of revision 2, and cases 16 to
 18 from building and drawing it. Cases 19 to 24 come from the review of the first form of "Revision 3: a wider first
 stage", which gave mix1 a constant-current tail and a baseband drive that rises when hot. Cases 25 to 31 come from a
-fresh reading of the landed revision 3, from a clean clone, its netlists and its tx waveforms. Cases 32 to 38 come
+fresh reading of the landed revision 3, from a clean clone, its netlists and its tx waveforms. Cases 32 to 39 come
 from the review of "Revision 4: more LO at the first stage, lighter tank", which built the plan's first lever in
 scratch copies and ran tx with the extracted core.
 
@@ -295,3 +295,11 @@ scratch copies and ran tx with the extracted core.
      - A 6% higher bbgm gain (1.84 kohm of degeneration) adds 0.4 dB at every corner, within CIM3's bound
        (-43.4 dBc at ss_cold). tx gives -11.75 dBm at tt.
      - row ``sideband`` at tt; row ``cim3``; row ``bbgm_hd3``
+   * - 39
+     - With the larger IF the IF cubic line at 2 fLO + 3 fBB rises to -35.6 dBc (-45.8 dBm) at ff_cold after the first
+       lever alone, the strongest in-band line after the image.
+     - costs purity, no row broken
+     - None in revision 4. The line reads -39.6 dBc at tt and -31.7 dBc at ff_cold in the final circuit, and sets the
+       function row there (31.7 dB against 20 dB). The in-band mask applies to the GFSK record, which the model carries
+       with its cubic terms.
+     - rows ``function`` and ``gfsk_3ch``; tx prints ``if_cubic_dbc``

@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+import decks  # noqa: E402
 import sweeps  # noqa: E402
 
 
@@ -16,15 +17,15 @@ def write_run(root, bench, corner, parameter, value, text):
 
 def test_deck_value_reads_the_param_line():
     deck = "title\n.param rlo=450 alo=0.24 lo_node=0.16\n.csparam lo_node={lo_node}\n"
-    assert sweeps.deck_value(deck, "lo_node") == 0.16
-    assert sweeps.deck_value(deck, "alo") == 0.24
+    assert decks.deck_parameter(deck, "lo_node") == 0.16
+    assert decks.deck_parameter(deck, "alo") == 0.24
 
 
 @pytest.mark.parametrize("deck", ["title\n.param alo=0.2\n", "title\n.param lo_node=1\n.param lo_node=2\n",
                                   "title\n.param lo_node={2*alo}\n"])
 def test_deck_value_fails_when_absent_twice_or_computed(deck):
-    with pytest.raises(sweeps.SweepError):
-        sweeps.deck_value(deck, "lo_node")
+    with pytest.raises(decks.DeckError):
+        decks.deck_parameter(deck, "lo_node")
 
 
 def test_values_scale_the_nominal():

@@ -9,6 +9,18 @@ class DeckError(Exception):
     pass
 
 
+def deck_parameter(text, name):
+    """The value that a deck's own .param lines give a parameter, which they must set once, as a plain number."""
+    values = [found[1] for line in text.splitlines() if re.match(r"^\s*\.param\b", line, re.I)
+              for found in re.finditer(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\S+)", line)]
+    if len(values) != 1:
+        raise DeckError(f"the deck sets {name} {len(values)} times, not once")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise DeckError(f"{name} = {values[0]} is not a plain number") from None
+
+
 def logical_lines(text):
     lines = []
     for line in text.split("\n"):

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 import mask
+import decks
 from decks import DeckError as BenchError, corner_parameters, logical_lines, top_cell
 import model_fit
 import spectrum
@@ -69,13 +70,10 @@ def transient(path):
 
 
 def deck_parameter(path, name):
-    match = re.search(rf"(?im)^\.param\b.*\b{name}=(\S+)", path.read_text())
-    if not match:
-        raise BenchError(f"{path.name} sets no {name}")
     try:
-        return float(match[1])
-    except ValueError:
-        raise BenchError(f"{path.name} sets {name} to {match[1]}, which is not a number") from None
+        return decks.deck_parameter(path.read_text(), name)
+    except BenchError as error:
+        raise BenchError(f"{path.name}: {error}") from None
 
 
 def writes(name, columns):

@@ -3,12 +3,12 @@
 import argparse
 import concurrent.futures
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 from crossings import CrossingError, parse_figures
+from decks import DeckError, deck_parameter
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/modulator.toml"
@@ -30,21 +30,6 @@ SWEEPS = (
 
 class SweepError(Exception):
     pass
-
-
-def deck_value(deck_text, name):
-    """The value that a deck's own .param line gives a parameter; a missing or computed value fails."""
-    values = []
-    for line in deck_text.splitlines():
-        if re.match(r"^\s*\.param\b", line, re.I):
-            for found in re.finditer(rf"(?<![\w.]){re.escape(name)}\s*=\s*(\S+)", line):
-                values.append(found[1])
-    if len(values) != 1:
-        raise SweepError(f"the deck sets {name} {len(values)} times, not once")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise SweepError(f"{name} = {values[0]} is not a plain number") from None
 
 
 def values_of(nominal, scales):
@@ -117,8 +102,8 @@ def main(argv=None):
     for bench, parameter, scales, names in SWEEPS:
         deck = {"mix2_block": "benches/mix2_block.sp"}.get(bench, f"benches/{bench}.sp")
         try:
-            nominal = deck_value((ROOT / deck).read_text(), parameter)
-        except (OSError, SweepError) as error:
+            nominal = deck_parameter((ROOT / deck).read_text(), parameter)
+        except (OSError, DeckError) as error:
             print(f"sweeps: {deck}: {error}", file=sys.stderr)
             return 1
         plans.append((bench, parameter, scales, names, values_of(nominal, scales)))

@@ -24,46 +24,46 @@ The results table below is written by `make datasheet` from one finished `.ci/ru
 
 <!-- make datasheet: results start -->
 
-Written by `make datasheet` from the CI run of 2fbc4ab. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
+Written by `make datasheet` from the CI run of 67f7497. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_tt | >= 20 dB | 37.0 | n/a | n/a | n/a | extracted core | met |
-| function | >= 20 dB | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | met |
-| sideband | >= -12 dBm | -16.9 | -22.8 | -14.8 | -13.3 | extracted core | missed, pending |
-| irr_typ | >= 28 dBc | 37.0 | n/a | n/a | n/a | extracted core | met |
-| irr | >= 25 dBc | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | met |
-| irr_mismatch | >= 25 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | met |
-| carrier_typ | <= -30 dBc | -49.2 | n/a | n/a | n/a | extracted core | met |
-| carrier | <= -25 dBc | -49.2 | -44.3 | -50.9 | -53.0 | extracted core | met |
-| carrier_mismatch | <= -25 dBc | -34.7 (sample 30) | n/a | n/a | n/a | extracted core | met |
-| cim3 | <= -40 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | met |
-| lo_feedthrough | <= -47 dBm | -84.2 | -83.4 | -82.4 | -85.7 | extracted core | met |
-| supply_current | <= 30 mA | 26.9 | n/a | n/a | n/a | extracted core | met |
-| model_agreement | <= 1 dB | 0.01 | 0.03 | 0.01 | 0.03 | model | met |
-| irr_mismatch_stretch | >= 35 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | stretch, missed |
-| cim3_stretch | <= -50 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | stretch, missed |
+| function_tt | >= 20 dB | 35.8 | n/a | n/a | n/a | extracted core | met |
+| function | >= 20 dB | 35.8 | 34.7 | 33.5 | 31.7 | extracted core | met |
+| sideband | >= -12 dBm | -11.6 | -17.5 | -9.73 | -7.94 | extracted core | missed, pending |
+| irr_typ | >= 28 dBc | 35.8 | n/a | n/a | n/a | extracted core | met |
+| irr | >= 25 dBc | 35.8 | 34.7 | 33.5 | 34.3 | extracted core | met |
+| irr_mismatch | >= 25 dBc | 32.9 (sample 3) | n/a | n/a | n/a | extracted core | met |
+| carrier_typ | <= -30 dBc | -53.1 | n/a | n/a | n/a | extracted core | met |
+| carrier | <= -25 dBc | -53.1 | -48.6 | -54.7 | -55.6 | extracted core | met |
+| carrier_mismatch | <= -25 dBc | -35.9 (sample 8) | n/a | n/a | n/a | extracted core | met |
+| cim3 | <= -40 dBc | -43.7 | -44.5 | -43.0 | -43.5 | extracted core | met |
+| lo_feedthrough | <= -47 dBm | -83.8 | -82.8 | -81.7 | -84.2 | extracted core | met |
+| supply_current | <= 30 mA | 28.6 | n/a | n/a | n/a | extracted core | met |
+| model_agreement | <= 1 dB | 0.01 | 0.05 | 0.03 | 0.07 | model | met |
+| irr_mismatch_stretch | >= 35 dBc | 32.9 (sample 3) | n/a | n/a | n/a | extracted core | stretch, missed |
+| cim3_stretch | <= -50 dBc | -43.7 | -44.5 | -43.0 | -43.5 | extracted core | stretch, missed |
 | startup | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | met |
-| cmfb_stability | >= 60 deg | 69.9 | 71.4 | 67.3 | 61.6 | extracted core | met |
+| cmfb_stability | >= 60 deg | 68.9 | 73.2 | 66.6 | 61.5 | extracted core | met |
 | gfsk_550k | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | stretch, met |
-| gfsk_2ch | <= -20 dBm | -85.4 | -91.3 | -83.2 | -81.8 | model | stretch, met |
-| gfsk_3ch | <= -40 dBm | -89.1 | -94.9 | -86.8 | -85.4 | model | stretch, met |
+| gfsk_2ch | <= -20 dBm | -80.1 | -86.1 | -78.2 | -76.4 | model | stretch, met |
+| gfsk_3ch | <= -40 dBm | -83.7 | -89.6 | -81.7 | -80.0 | model | stretch, met |
 | logic_bench | <= 0 | 0 | n/a | n/a | n/a | RTL | met |
 | logic_reset | <= 0 | 0 | n/a | n/a | n/a | RTL | met |
 | flow_setup | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | met |
 | flow_hold | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | met |
 | flow_violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | met |
-| if_gate_level | >= 50 mV | 53.8 | 35.7 | 59.3 | 67.9 | extracted core | missed, pending |
-| lobuf_hd3 | <= -46 dBc | -58.0 | -62.1 | -54.1 | -54.3 | schematic | met |
-| bbgm_hd3 | <= -50 dBc | -67.9 | -61.1 | -63.9 | -70.1 | schematic | met |
-| mix1_if_level | >= 43 mV | 64.9 | 50.0 | 75.6 | 75.7 | extracted core | met |
+| if_gate_level | >= 50 mV | 80.2 | 50.9 | 85.2 | 107.8 | extracted core | met |
+| lobuf_hd3 | <= -46 dBc | -55.6 | -55.8 | -53.3 | -55.2 | extracted core | met |
+| bbgm_hd3 | <= -50 dBc | -64.6 | -58.7 | -61.3 | -67.1 | schematic | met |
+| mix1_if_level | >= 60 mV | 92.8 | 68.8 | 103.7 | 113.7 | extracted core | met |
 | bias_lo_current | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | met |
 | bias_bb_current | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | met |
-| mix2:sideband | >= -12 dBm | -20.9 | -22.5 | -19.0 | -19.6 | mix2 extracted | missed, pending |
+| mix2:sideband | >= -12 dBm | -16.0 | -17.5 | -14.2 | -15.1 | mix2 extracted | missed, pending |
 
 <!-- make datasheet: results end -->
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 32.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -35.9 dBc (sample 8, limit -25) (CI run of ddf84d5). `make mismatch300` was last run on revision 3, whose worst of 300 samples was 33.6 dBc (sample 161) and -29.6 dBc (sample 156), and has not been run on revision 4. The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 215.3 um). The sideband meets its limit at tt, ss_cold and ff_cold and misses it at ss_hot after four recorded attempts. It stands in `signoff/pending` with its figures, and the design notes give the attempts and the reasons. The five block rows (lobuf_hd3 to bias_bb_current) and the IF row at the upper gates are the project's own. The smallest saturation margin of any mix2 device over the sampled period is 11.6 mV at tt, 25.5 mV at ss_hot, -27.5 mV at ss_cold and -134.5 mV at ff_cold (CI run of ddf84d5, tx, extracted core). It has no row. At ss_cold an upper device leaves saturation at the IF crest, and at ff_cold a cascode at the rf trough, while image rejection, CIM3 and the 1.2 GHz output hold their rows there. This is listed in `signoff/pending` as mix2-headroom. The four planted faults are caught in the CI run of ddf84d5: the disabled start-up device fails startup, a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset, and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement at every corner.
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 32.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -35.9 dBc (sample 8, limit -25) (CI run of 67f7497). `make mismatch300` was last run on revision 3, whose worst of 300 samples was 33.6 dBc (sample 161) and -29.6 dBc (sample 156), and has not been run on revision 4. The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 215.3 um). The sideband meets its limit at tt, ss_cold and ff_cold and misses it at ss_hot after four recorded attempts. It stands in `signoff/pending` with its figures, and the design notes give the attempts and the reasons. The five block rows (lobuf_hd3 to bias_bb_current) and the IF row at the upper gates are the project's own. The smallest saturation margin of any mix2 device over the sampled period is 11.6 mV at tt, 25.5 mV at ss_hot, -27.5 mV at ss_cold and -134.5 mV at ff_cold (CI run of 67f7497, tx, extracted core). It has no row. At ss_cold an upper device leaves saturation at the IF crest, and at ff_cold a cascode at the rf trough, while image rejection, CIM3 and the 1.2 GHz output hold their rows there. This is listed in `signoff/pending` as mix2-headroom. The four planted faults are caught in the CI run of 67f7497: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 35.2 to 37.1 dB at every corner.
 
 The sideband row has four recorded attempts (dBm, limit -12 at every corner). Each has its record in `signoff/attempts/`, so the row may stand unmet at a release with its best figure:
 
@@ -72,31 +72,31 @@ The sideband row has four recorded attempts (dBm, limit -12 at every corner). Ea
 | 1, first cut | schematic | -19.8 | -25.2 | -17.1 | -15.5 | whole signoff run of the first cut (6bdfe03) | `sideband-1.md` |
 | 2, revision 2 | mix2 extracted | -18.7 | -24.1 | -16.4 | -15.7 | CI run of d2332b2, tx | `sideband-2.md` |
 | 3, revision 3 | mix2 extracted | -16.9 | -22.8 | -14.8 | -13.3 | CI run of ffe8201, tx | `sideband-3.md` |
-| 4, revision 4 | mix2 extracted | -11.6 | -17.5 | -9.7 | -7.9 | CI run of ddf84d5, tx | `sideband-4.md` |
+| 4, revision 4 | mix2 extracted | -11.6 | -17.5 | -9.7 | -7.9 | CI run of 67f7497, tx | `sideband-4.md` |
 
 The drawn core's own sideband row has four records (`mix2-sideband-1.md` to `-4.md`). The IF row at the upper gates kept three records (`if-gate-level-1.md` to `-3.md`) while it missed at ss_hot, and revision 4 meets it at every corner.
 
-Revision 4 takes 1.5 times the LO at the mix1 gates, short cascodes under larger coils, 1.15 times the LO at the mix2 tails and a 9% higher bbgm gain, for 5.1 to 5.4 dB at every corner and 1.7 mA. Both stages convert in proportion to the mobility, so ss_hot loses it twice and still misses by 5.5 dB. Every lever that is left costs image rejection at tt, CIM3 at ss_cold or the headroom of the mix2 stack, so we hold the row out of reach at ss_hot (design review, cases 32 to 38, and the design notes, section Sideband attempts).
+Revision 4 takes 1.5 times the LO at the mix1 gates, short cascodes under larger coils, 1.15 times the LO at the mix2 tails and a 9% higher bbgm gain, for 5.1 to 5.4 dB at every corner and 1.7 mA. Both stages convert in proportion to the mobility, so ss_hot loses it twice and still misses by 5.5 dB. Every lever that is left costs image rejection at tt, CIM3 at ss_cold or the headroom of the mix2 stack, so we hold the row out of reach at ss_hot (design review, cases 32 to 39, and the design notes, section Sideband attempts).
 
 The real-number model (see the model note in `doc/`) is fitted at each corner from three block runs and compared with a transistor tx run of the same corner inside the `model` bench. `make datasheet` tabulates the model bench's figures at each corner from the same run.
 
 <!-- make datasheet: model start -->
 
-Written by `make datasheet` from the model bench of the CI run of 2fbc4ab.
+Written by `make datasheet` from the model bench of the CI run of 67f7497.
 
 | Figure | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| Wanted sideband, model | dBm | model | -16.93 | -22.81 | -14.74 | -13.25 |
-| Wanted sideband, transistors | dBm | extracted core | -16.93 | -22.78 | -14.76 | -13.28 |
-| Image rejection, model | dBc | model | 38.08 | 37.19 | 36.81 | 39.78 |
-| Image rejection, transistors | dBc | extracted core | 36.97 | 35.51 | 36.23 | 39.29 |
-| Carrier at 2.4 GHz, model | dBc | model | -49.95 | -43.86 | -51.24 | -55.62 |
-| Carrier at 2.4 GHz, transistors | dBc | extracted core | -49.19 | -44.32 | -50.91 | -53.02 |
-| Counter-intermodulation, model | dBc | model | -44.60 | -46.34 | -44.59 | -43.63 |
-| Counter-intermodulation, transistors | dBc | extracted core | -43.73 | -44.27 | -42.82 | -43.53 |
-| GFSK record, 100 kHz at 550 kHz | dBc | model | -23.62 | -23.62 | -23.61 | -23.62 |
-| GFSK record, two channels off | dBm | model | -85.43 | -91.31 | -83.24 | -81.76 |
-| GFSK record, three or more channels off | dBm | model | -89.05 | -94.92 | -86.84 | -85.39 |
+| Wanted sideband, model | dBm | model | -11.59 | -17.56 | -9.70 | -7.88 |
+| Wanted sideband, transistors | dBm | extracted core | -11.57 | -17.51 | -9.73 | -7.94 |
+| Image rejection, model | dBc | model | 36.49 | 36.14 | 33.41 | 34.60 |
+| Image rejection, transistors | dBc | extracted core | 35.76 | 34.69 | 33.48 | 34.25 |
+| Carrier at 2.4 GHz, model | dBc | model | -52.54 | -44.32 | -48.63 | -54.65 |
+| Carrier at 2.4 GHz, transistors | dBc | extracted core | -53.08 | -48.59 | -54.72 | -55.63 |
+| Counter-intermodulation, model | dBc | model | -45.18 | -48.73 | -46.15 | -43.41 |
+| Counter-intermodulation, transistors | dBc | extracted core | -43.68 | -44.49 | -43.04 | -43.53 |
+| GFSK record, 100 kHz at 550 kHz | dBc | model | -23.61 | -23.61 | -23.61 | -23.61 |
+| GFSK record, two channels off | dBm | model | -80.08 | -86.05 | -78.17 | -76.36 |
+| GFSK record, three or more channels off | dBm | model | -83.65 | -89.63 | -81.73 | -79.96 |
 
 <!-- make datasheet: model end -->
 
@@ -166,7 +166,7 @@ The project needs:
 - OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys on PATH, for the generator's flow,
 - Python 3 with the packages in `requirements.txt`.
 
-A tx run took 72 s on one thread at tt (`make sim` on a fresh clone of this revision), and about 2.5 CPU minutes on the machine of the earlier CI runs. The whole `.ci/run` of 2fbc4ab, from a clean clone with an empty HOME and nothing else running, took 13.4 minutes on 8 cores (804 s). The modulator configuration spent 10.3 minutes on its benches and 2.5 minutes on its three planted faults, while the drawn core's configuration ran beside it. The same script on ffe8201, on the slower machine, took 28.4 minutes. signoff starts the benches in the order of the rows of the locked limits, so the 34 tx runs come first and the flow last, and the planted model fault reruns the model bench at every corner, two at a time. The model bench runs its block fits and both model runs beside its own tx run. The step changes of tx, mix2_block and the start-up bench are in the design notes (section Bench run time).
+A tx run took 72 s on one thread at tt (`make sim` on a fresh clone of this revision), and about 2.5 CPU minutes on the machine of the earlier CI runs. The whole `.ci/run` of 67f7497, from a clean clone with an empty HOME and nothing else running, took 15.6 minutes on 8 cores (935 s). The modulator configuration spent 12.3 minutes on its benches and 2.8 minutes on its three planted faults, while the drawn core's configuration ran beside it. The CI run of 2fbc4ab took 13.4 minutes, before the lobuf bench took the extracted mix2 as its load. The same script on ffe8201, on the slower machine, took 28.4 minutes. signoff starts the benches in the order of the rows of the locked limits, so the 34 tx runs come first and the flow last, and the planted model fault reruns the model bench at every corner, two at a time. The model bench runs its block fits and both model runs beside its own tx run. The step changes of tx, mix2_block and the start-up bench are in the design notes (section Bench run time).
 
 ## Layout of the repository
 

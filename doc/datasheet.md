@@ -34,46 +34,46 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C)
 
 ## Results
 
-Every figure in this section comes from one `.ci/run` of a clean clone of commit 2fbc4ab (the CI run), which ran `signoff run` on both configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
+Every figure in this section comes from one `.ci/run` of a clean clone of commit 67f7497 (the CI run), which ran `signoff run` on both configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
 
 <!-- make datasheet: results start -->
 
-Written by `make datasheet` from the CI run of 2fbc4ab. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
+Written by `make datasheet` from the CI run of 67f7497. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_tt | wanted line over the strongest other line, 2.3 to 2.5 GHz, typical | >= 20 dB | 37.0 | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
-| function | wanted line over the strongest other line, 2.3 to 2.5 GHz | >= 20 dB | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | CI run of 2fbc4ab, tx | met |
-| sideband | wanted sideband into 100 ohm | >= -12 dBm | -16.9 | -22.8 | -14.8 | -13.3 | extracted core | CI run of 2fbc4ab, tx | missed, pending |
-| irr_typ | image rejection at typical | >= 28 dBc | 37.0 | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
-| irr | image rejection | >= 25 dBc | 37.0 | 35.5 | 36.2 | 39.3 | extracted core | CI run of 2fbc4ab, tx | met |
-| irr_mismatch | image rejection, worst of 30 mismatch samples | >= 25 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
-| carrier_typ | carrier leakage at 2.4 GHz, typical | <= -30 dBc | -49.2 | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
-| carrier | carrier leakage at 2.4 GHz | <= -25 dBc | -49.2 | -44.3 | -50.9 | -53.0 | extracted core | CI run of 2fbc4ab, tx | met |
-| carrier_mismatch | carrier leakage, worst of 30 mismatch samples | <= -25 dBc | -34.7 (sample 30) | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
-| cim3 | counter-intermodulation at 2 fLO - 3 fBB | <= -40 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | CI run of 2fbc4ab, tx | met |
-| lo_feedthrough | output at 1.2 GHz | <= -47 dBm | -84.2 | -83.4 | -82.4 | -85.7 | extracted core | CI run of 2fbc4ab, tx | met |
-| supply_current | supply current, from the transient | <= 30 mA | 26.9 | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | met |
-| model_agreement | model's wanted sideband against the transistors at the same corner | <= 1 dB | 0.01 | 0.03 | 0.01 | 0.03 | model | CI run of 2fbc4ab, model | met |
-| irr_mismatch_stretch | image rejection under mismatch, stretch | >= 35 dBc | 33.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of 2fbc4ab, tx | stretch, missed |
-| cim3_stretch | counter-intermodulation, stretch | <= -50 dBc | -43.7 | -44.3 | -42.8 | -43.5 | extracted core | CI run of 2fbc4ab, tx | stretch, missed |
-| startup | bias within 2% of its final current, from the supply reaching its final value; a final current outside half to twice the design current fails | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run of 2fbc4ab, startup | met |
-| cmfb_stability | phase margin of each common-mode loop | >= 60 deg | 69.9 | 71.4 | 67.3 | 61.6 | extracted core | CI run of 2fbc4ab, cmfb | met |
-| gfsk_550k | GFSK record, power at 550 kHz offset | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | CI run of 2fbc4ab, model | stretch, met |
-| gfsk_2ch | GFSK record, power two channels off | <= -20 dBm | -85.4 | -91.3 | -83.2 | -81.8 | model | CI run of 2fbc4ab, model | stretch, met |
-| gfsk_3ch | GFSK record, power three or more channels off | <= -40 dBm | -89.1 | -94.9 | -86.8 | -85.4 | model | CI run of 2fbc4ab, model | stretch, met |
-| logic_bench | GFSK generator self-checking bench, failures | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 2fbc4ab, logic | met |
-| logic_reset | GFSK generator outputs unknown after reset | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 2fbc4ab, logic | met |
-| flow_setup | worst setup slack, slow and fast corners | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | CI run of 2fbc4ab, flow | met |
-| flow_hold | worst hold slack, slow and fast corners | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | CI run of 2fbc4ab, flow | met |
-| flow_violations | routed GFSK generator, violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | CI run of 2fbc4ab, flow | met |
-| if_gate_level | IF at one mix2 upper gate (bin 65), the planned 0.5 C' of differential drive | >= 50 mV | 53.8 | 35.7 | 59.3 | 67.9 | extracted core | CI run of 2fbc4ab, tx | missed, pending |
-| lobuf_hd3 | third harmonic of opposite rotation at the LO nodes, which lands on the image in both stages | <= -46 dBc | -58.0 | -62.1 | -54.1 | -54.3 | schematic | CI run of 2fbc4ab, lobuf | met |
-| bbgm_hd3 | third harmonic at bbgm's outputs, which reaches the CIM3 line at its own level beside mix1's own -44 dBc | <= -50 dBc | -67.9 | -61.1 | -63.9 | -70.1 | schematic | CI run of 2fbc4ab, bbgm | met |
-| mix1_if_level | IF at a mix1 output node, at least the level that drives the drawn core's own row | >= 43 mV | 64.9 | 50.0 | 75.6 | 75.7 | extracted core | CI run of 2fbc4ab, mix1 | met |
-| bias_lo_current | lobuf's bias current over its design value, within 20% because lobuf's third harmonic follows it | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | CI run of 2fbc4ab, bias | met |
-| bias_bb_current | bbgm's bias current over its design value, within 20% because bbgm's third harmonic follows it | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | CI run of 2fbc4ab, bias | met |
-| mix2:sideband | wanted sideband into 100 ohm from the extracted mix2 with its coupling and tank, driven through the source impedances of mix1 and lobuf at the IF and LO levels that the modulator delivers at ss_hot | >= -12 dBm | -20.9 | -22.5 | -19.0 | -19.6 | mix2 extracted | CI run of 2fbc4ab, mix2_block | missed, pending |
+| function_tt | wanted line over the strongest other line, 2.3 to 2.5 GHz, typical | >= 20 dB | 35.8 | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
+| function | wanted line over the strongest other line, 2.3 to 2.5 GHz | >= 20 dB | 35.8 | 34.7 | 33.5 | 31.7 | extracted core | CI run of 67f7497, tx | met |
+| sideband | wanted sideband into 100 ohm | >= -12 dBm | -11.6 | -17.5 | -9.73 | -7.94 | extracted core | CI run of 67f7497, tx | missed, pending |
+| irr_typ | image rejection at typical | >= 28 dBc | 35.8 | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
+| irr | image rejection | >= 25 dBc | 35.8 | 34.7 | 33.5 | 34.3 | extracted core | CI run of 67f7497, tx | met |
+| irr_mismatch | image rejection, worst of 30 mismatch samples | >= 25 dBc | 32.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
+| carrier_typ | carrier leakage at 2.4 GHz, typical | <= -30 dBc | -53.1 | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
+| carrier | carrier leakage at 2.4 GHz | <= -25 dBc | -53.1 | -48.6 | -54.7 | -55.6 | extracted core | CI run of 67f7497, tx | met |
+| carrier_mismatch | carrier leakage, worst of 30 mismatch samples | <= -25 dBc | -35.9 (sample 8) | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
+| cim3 | counter-intermodulation at 2 fLO - 3 fBB | <= -40 dBc | -43.7 | -44.5 | -43.0 | -43.5 | extracted core | CI run of 67f7497, tx | met |
+| lo_feedthrough | output at 1.2 GHz | <= -47 dBm | -83.8 | -82.8 | -81.7 | -84.2 | extracted core | CI run of 67f7497, tx | met |
+| supply_current | supply current, from the transient | <= 30 mA | 28.6 | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
+| model_agreement | model's wanted sideband against the transistors at the same corner | <= 1 dB | 0.01 | 0.05 | 0.03 | 0.07 | model | CI run of 67f7497, model | met |
+| irr_mismatch_stretch | image rejection under mismatch, stretch | >= 35 dBc | 32.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | stretch, missed |
+| cim3_stretch | counter-intermodulation, stretch | <= -50 dBc | -43.7 | -44.5 | -43.0 | -43.5 | extracted core | CI run of 67f7497, tx | stretch, missed |
+| startup | bias within 2% of its final current, from the supply reaching its final value; a final current outside half to twice the design current fails | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run of 67f7497, startup | met |
+| cmfb_stability | phase margin of each common-mode loop | >= 60 deg | 68.9 | 73.2 | 66.6 | 61.5 | extracted core | CI run of 67f7497, cmfb | met |
+| gfsk_550k | GFSK record, power at 550 kHz offset | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | CI run of 67f7497, model | stretch, met |
+| gfsk_2ch | GFSK record, power two channels off | <= -20 dBm | -80.1 | -86.1 | -78.2 | -76.4 | model | CI run of 67f7497, model | stretch, met |
+| gfsk_3ch | GFSK record, power three or more channels off | <= -40 dBm | -83.7 | -89.6 | -81.7 | -80.0 | model | CI run of 67f7497, model | stretch, met |
+| logic_bench | GFSK generator self-checking bench, failures | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 67f7497, logic | met |
+| logic_reset | GFSK generator outputs unknown after reset | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 67f7497, logic | met |
+| flow_setup | worst setup slack, slow and fast corners | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | CI run of 67f7497, flow | met |
+| flow_hold | worst hold slack, slow and fast corners | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | CI run of 67f7497, flow | met |
+| flow_violations | routed GFSK generator, violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | CI run of 67f7497, flow | met |
+| if_gate_level | IF at one mix2 upper gate (bin 65), the planned 0.5 C' of differential drive | >= 50 mV | 80.2 | 50.9 | 85.2 | 107.8 | extracted core | CI run of 67f7497, tx | met |
+| lobuf_hd3 | third harmonic of opposite rotation at the LO nodes, which lands on the image in both stages | <= -46 dBc | -55.6 | -55.8 | -53.3 | -55.2 | extracted core | CI run of 67f7497, lobuf | met |
+| bbgm_hd3 | third harmonic at bbgm's outputs, which reaches the CIM3 line at its own level beside mix1's own -44 dBc | <= -50 dBc | -64.6 | -58.7 | -61.3 | -67.1 | schematic | CI run of 67f7497, bbgm | met |
+| mix1_if_level | IF at a mix1 output node, at least the level that drives the drawn core's own row | >= 60 mV | 92.8 | 68.8 | 103.7 | 113.7 | extracted core | CI run of 67f7497, mix1 | met |
+| bias_lo_current | lobuf's bias current over its design value, within 20% because lobuf's third harmonic follows it | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | CI run of 67f7497, bias | met |
+| bias_bb_current | bbgm's bias current over its design value, within 20% because bbgm's third harmonic follows it | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | CI run of 67f7497, bias | met |
+| mix2:sideband | wanted sideband into 100 ohm from the extracted mix2 with its coupling and tank, driven through the source impedances of mix1 and lobuf at the IF and LO levels that the modulator delivers at ss_hot | >= -12 dBm | -16.0 | -17.5 | -14.2 | -15.1 | mix2 extracted | CI run of 67f7497, mix2_block | missed, pending |
 
 <!-- make datasheet: results end -->
 
@@ -87,21 +87,21 @@ The real-number model is fitted at each corner from three block runs and compare
 
 <!-- make datasheet: model start -->
 
-Written by `make datasheet` from the model bench of the CI run of 2fbc4ab.
+Written by `make datasheet` from the model bench of the CI run of 67f7497.
 
 | Figure | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| Wanted sideband, model | dBm | model | -16.93 | -22.81 | -14.74 | -13.25 |
-| Wanted sideband, transistors | dBm | extracted core | -16.93 | -22.78 | -14.76 | -13.28 |
-| Image rejection, model | dBc | model | 38.08 | 37.19 | 36.81 | 39.78 |
-| Image rejection, transistors | dBc | extracted core | 36.97 | 35.51 | 36.23 | 39.29 |
-| Carrier at 2.4 GHz, model | dBc | model | -49.95 | -43.86 | -51.24 | -55.62 |
-| Carrier at 2.4 GHz, transistors | dBc | extracted core | -49.19 | -44.32 | -50.91 | -53.02 |
-| Counter-intermodulation, model | dBc | model | -44.60 | -46.34 | -44.59 | -43.63 |
-| Counter-intermodulation, transistors | dBc | extracted core | -43.73 | -44.27 | -42.82 | -43.53 |
-| GFSK record, 100 kHz at 550 kHz | dBc | model | -23.62 | -23.62 | -23.61 | -23.62 |
-| GFSK record, two channels off | dBm | model | -85.43 | -91.31 | -83.24 | -81.76 |
-| GFSK record, three or more channels off | dBm | model | -89.05 | -94.92 | -86.84 | -85.39 |
+| Wanted sideband, model | dBm | model | -11.59 | -17.56 | -9.70 | -7.88 |
+| Wanted sideband, transistors | dBm | extracted core | -11.57 | -17.51 | -9.73 | -7.94 |
+| Image rejection, model | dBc | model | 36.49 | 36.14 | 33.41 | 34.60 |
+| Image rejection, transistors | dBc | extracted core | 35.76 | 34.69 | 33.48 | 34.25 |
+| Carrier at 2.4 GHz, model | dBc | model | -52.54 | -44.32 | -48.63 | -54.65 |
+| Carrier at 2.4 GHz, transistors | dBc | extracted core | -53.08 | -48.59 | -54.72 | -55.63 |
+| Counter-intermodulation, model | dBc | model | -45.18 | -48.73 | -46.15 | -43.41 |
+| Counter-intermodulation, transistors | dBc | extracted core | -43.68 | -44.49 | -43.04 | -43.53 |
+| GFSK record, 100 kHz at 550 kHz | dBc | model | -23.61 | -23.61 | -23.61 | -23.61 |
+| GFSK record, two channels off | dBm | model | -80.08 | -86.05 | -78.17 | -76.36 |
+| GFSK record, three or more channels off | dBm | model | -83.65 | -89.63 | -81.73 | -79.96 |
 
 <!-- make datasheet: model end -->
 
@@ -109,7 +109,7 @@ Written by `make datasheet` from the model bench of the CI run of 2fbc4ab.
 
 ![Output spectrum at tt](datasheet_spectrum.png)
 
-The spectrum is drawn by `make datasheet` (tools/datasheet.py) from the tx run at tt of the CI run, with mix2 extracted. Each stem is one bin of the coherent baseband period, 18.75 MHz apart, and the tool checks that its data gives the figures that the run printed. The IF cubic at 2456.25 MHz is -50.6 dBc and is the strongest unmarked line.
+The spectrum is drawn by `make datasheet` (tools/datasheet.py) from the tx run at tt of the CI run, with mix2 extracted. Each stem is one bin of the coherent baseband period, 18.75 MHz apart, and the tool checks that its data gives the figures that the run printed. The IF cubic at 2456.25 MHz is -39.6 dBc (-51.2 dBm) and is the strongest unmarked line. It rose from -50.6 dBc with revision 3, because revision 4 drives the upper devices with 1.5 times the IF, and it sets the function row at ff_cold (31.7 dB), where the IF is largest.
 
 ### Corners
 
@@ -133,7 +133,7 @@ Drawn by `make datasheet` from the spectrum that the model bench wrote at tt in 
 
 ![mix2 drawn in common centroid](mix2_layout.png)
 
-The picture is drawn by `make layout-png` (layout/png.py) from the GDS that layout/mix2.py writes. mix2 holds both cells and their cascodes (16 devices) in 84.5 by 215.3 um. In the CI run it has no DRC violation, matches its schematic in LVS (16 devices and 16 ports), and extracts to 951 fF of wiring capacitance.
+The picture is drawn by `make layout-png` (layout/png.py) from the GDS that layout/mix2.py writes. mix2 holds both cells and their cascodes (16 devices) in 84.5 by 215.3 um. In the CI run it has no DRC violation, matches its schematic in LVS (16 devices and 16 ports), and extracts to 926 fF of wiring capacitance.
 
 ## Supply, threshold and overdrive
 

@@ -12,11 +12,11 @@ The sideband row is met at tt, ss_cold and ff_cold after four attempts and misse
 | 2, revision 2 | mix2 as a schematic with estimated wire loads | -16.3 | -21.0 | -14.0 | -14.3 | `signoff sim` of tx before mix2 was drawn, not reproduced by this revision |
 | 2, revision 2 | mix2 extracted | -18.7 | -24.1 | -16.4 | -15.7 | CI run of d2332b2, tx |
 | 3, revision 3 | mix2 extracted | -16.9 | -22.8 | -14.8 | -13.3 | CI run of ffe8201, tx |
-| 4, revision 4 | mix2 extracted | -11.6 | -17.5 | -9.7 | -7.9 | CI run of ddf84d5, tx |
+| 4, revision 4 | mix2 extracted | -11.6 | -17.5 | -9.7 | -7.9 | CI run of 67f7497, tx |
 
 All figures are in dBm against -12 dBm at every corner.
 
-- **Both stages convert in proportion to K.** A square-law multiplier gives sqrt(Ku Kt) v_LO v_IF in the second stage and 4 K x y in the first, so ss_hot loses the mobility twice. The IF at an upper gate is 80.2 mV at tt and 50.9 mV at ss_hot (CI run of ddf84d5, tx), and the sideband spans 9.6 dB over the corners.
+- **Both stages convert in proportion to K.** A square-law multiplier gives sqrt(Ku Kt) v_LO v_IF in the second stage and 4 K x y in the first, so ss_hot loses the mobility twice. The IF at an upper gate is 80.2 mV at tt and 50.9 mV at ss_hot (CI run of 67f7497, tx), and the sideband spans 9.6 dB over the corners.
 - **The IF node is set by its capacitance and conductance.** mix1's IF node holds about 400 fF and 3 mS, so the IF follows the IF current, and any width added to mix1 or to the mix2 upper devices loads the same node. Revision 3 gained 16 to 19% of IF for 1.7 times mix1's current.
 - **The LO at the mix1 gates was the cheapest lever.** The quad's output is linear in its LO, and the LO's share of the quad's fourth-order term lands on an IF at 3 fLO - fBB, which reaches the image only through the IF node's roll-off. 1.5 times the LO at the gates gave 2.7 to 3.4 dB more IF at every corner, with the IF image 66 dBc down and the quads' current floor at 0.064 (mix1 bench, revision 4). It needs couplings twice as large, and lobuf 1.45 mA more to hold its level under them.
 - **Short cascodes, not small ones.** A smaller cascode keeps its own margin and lowers its source, which takes the upper devices out of saturation at ss_cold. L = 0.35 um at the same width lowers both the drain capacitance and the Vgs, and gave 0.6 to 1.3 dB of sideband and 1.6 to 2.2 dB of image rejection on the drawn core. The smaller drains let the coils grow from 8 to 8.68 nH at Q 8.
@@ -140,7 +140,7 @@ The run above is of revision 4 (ddf84d5), whose levels are the 1 times rows. Bot
 
 ## Revision 4
 
-Revision 4 takes the mix1 LO, short cascodes under larger coils, a little more tail LO and a little more baseband gain, in that order. Its review is in the design review, cases 32 to 38. Figures are from tx of the CI run of ddf84d5 unless named.
+Revision 4 takes the mix1 LO, short cascodes under larger coils, a little more tail LO and a little more baseband gain, in that order. Its review is in the design review, cases 32 to 39. Figures are from tx of the CI run of 67f7497 unless named.
 
 | Figure (tx, mix2 extracted) | Revision 3 | Revision 4 |
 |---|---|---|
@@ -159,21 +159,22 @@ Revision 4 takes the mix1 LO, short cascodes under larger coils, a little more t
 - **Schematic tuning misleads the tank.** The extracted core adds about 45 fF to each rf node, so a tank tuned on the schematic gained 0.67 dB there and 0.20 dB extracted. The coils and taps were tuned on extracted candidates.
 - **The cascode threshold probes must follow the finger width.** Probes of 10 um fingers read the margin of 14 um fingers about 20 mV high, so the probes now use the cascodes' own finger.
 - **The tap trades output for cascode margin.** A 0.26 pF tap with 9.36 nH coils gave the most output, but the cascodes kept 16 mV at tt before the tail LO and baseband rose. The 0.30 pF tap with 8.68 nH costs 0.1 dB and keeps 40 mV there at the same drive (scratch tx, tt).
+- **The IF cubic line rose by 11 dB.** The line at 2 fLO + 3 fBB (2456.25 MHz) comes from the upper devices' IF port and grows with the square of the IF against the wanted line. With 1.5 times the IF it is -39.6 dBc at tt and -31.7 dBc at ff_cold, against -50.6 dBc at tt with revision 3 (CI runs of 67f7497 and 2fbc4ab, tx). It is the strongest line after the image and sets the function row at ff_cold (31.7 dB against 20 dB). At ff_cold it lies at -39.6 dBm, close to the -40 dBm of the in-band mask three channels off, although the mask applies to the GFSK record, whose constant envelope does not make this line, and which holds -80.0 dBm there in the model.
 - **Two mix2 devices leave saturation for part of a cycle.** An upper device at the IF crest at ss_cold (-27.5 mV) and a cascode at the rf trough at ff_cold (-134.5 mV). ff_cold delivers 4 dB more than the row asks, and its cascode sources sit at 0.84 V. The signals of a single sideband have a constant envelope, so I and Q compress alike, and image rejection, CIM3 and the 1.2 GHz output hold their rows at both corners. No row reads the margin, and the item is listed as mix2-headroom.
 
 ## Block benches
 
-The bias, lobuf, bbgm and mix1 benches each hold one row on the figure that their part of the budget rests on, so CI now runs them at every corner. The figures below come from the CI run of 2fbc4ab, and `signoff sim` of each bench gave the same.
+The bias, lobuf, bbgm and mix1 benches each hold one row on the figure that their part of the budget rests on, so CI runs them at every corner. The figures below come from the CI run of 67f7497 (revision 4). The CI run of 2fbc4ab gave -58.0 to -54.1 dBc for lobuf, -70.1 to -61.1 dBc for bbgm and 50.0 to 75.7 mV for mix1 with revision 3.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| lobuf_hd3 | third harmonic of opposite rotation at the LO nodes (dBc) | at most -46 | -58.0 | -62.1 | -54.1 | -54.3 |
-| bbgm_hd3 | third harmonic at bbgm's outputs (dBc) | at most -50 | -67.9 | -61.1 | -63.9 | -70.1 |
-| mix1_if_level | IF at a mix1 output node (mV) | at least 43 | 64.9 | 50.0 | 75.6 | 75.7 |
+| lobuf_hd3 | third harmonic of opposite rotation at the LO nodes (dBc) | at most -46 | -55.6 | -55.8 | -53.3 | -55.2 |
+| bbgm_hd3 | third harmonic at bbgm's outputs (dBc) | at most -50 | -64.6 | -58.7 | -61.3 | -67.1 |
+| mix1_if_level | IF at a mix1 output node (mV) | at least 60 | 92.8 | 68.8 | 103.7 | 113.7 |
 | bias_lo_current | lobuf's bias current over its design value | 0.8 to 1.2 | 1.007 | 0.935 | 0.929 | 1.081 |
 | bias_bb_current | bbgm's bias current over its design value | 0.8 to 1.2 | 1.007 | 0.933 | 0.933 | 1.082 |
 
-- **The limits come from the budget.** lobuf's backward third harmonic lands on the image in the second stage at about its own level, and again in the first through the IF node's roll-off, so -46 dBc keeps its share about 11 dB under the 35 dBc image that we aim at with no mismatch. bbgm's per-rail cube reaches the CIM3 line at its own level, and -50 dBc in phase with mix1's own -44 dBc still keeps the -40 dBc row. mix1 must deliver at least the 43 mV that drives the drawn core's own row. lobuf and bbgm take currents within 20% of tt because their third harmonics follow the share of each side's current that swings.
+- **The limits come from the budget.** lobuf's backward third harmonic lands on the image in the second stage at about its own level, and again in the first through the IF node's roll-off, so -46 dBc keeps its share about 11 dB under the 35 dBc image that we aim at with no mismatch. bbgm's per-rail cube reaches the CIM3 line at its own level, and -50 dBc in phase with mix1's own -44 dBc still keeps the -40 dBc row. mix1 must deliver at least the 60 mV that drives the drawn core's own row, which revision 4 raised from 43 mV with the IF that tx delivers at ss_hot (61.6 mV). lobuf and bbgm take currents within 20% of tt because their third harmonics follow the share of each side's current that swings.
 - **Copies of mix1's gates flattered bbgm.** The lobuf, model_lobuf and bbgm benches held hand copies of mix1's gate network with the quad drains on vdd. With the real mix1 as the load the quad drains sit at the IF common mode (0.74 V at tt, 0.62 V at ss_cold), which halves their Vds, and bbgm's HD3 rose by 0.45 to 1.3 dB (-68.97 to -67.87 dBc at tt, bbgm bench). Moving only the Cgd-cancelling couplings back to vdd changed nothing (scratch). lobuf's level moved by under 0.6 mV and its HD3 by under 0.06 dB. The model's sideband error at tt went from 0.06 to 0.005 dB (model bench, tt), since model_lobuf's second stage now takes its IF nodes from mix1 rather than from a fixed 0.7 V.
 - **mix2_block's IF source was an estimate.** The mix1 bench now prints mix1's own output impedance at the IF line from a small-signal run at its operating point, with mix2_in's current subtracted. It is 484 ohm with 414 fF at ss_hot, 364 ohm with 396 fF at tt, 276 ohm with 416 fF at ss_cold and 237 ohm with 384 fF at ff_cold (mix1 bench), against the 300 ohm and 350 fF that mix2_block used. The resistance follows the tail current. mix2_block takes the ss_hot values, and its level was set again to the 43.1 mV that tx delivers at ss_hot, where the old level gave 42.3 mV. The block's sideband rose by about 0.2 dB and its carrier by 0.4 to 0.6 dB at every corner, with image rejection unchanged (mix2_block, four corners).
 - **`make sim` failed on a fresh clone.** A fresh clone has no GDS, and only `make model` and `make test` drew it. Every target that runs a transistor bench now draws mix2 first.
@@ -308,6 +309,10 @@ The worst image rejection over the 30 samples went from 34.615 to 34.608 dBc (sa
 The two configurations took 101 CPU minutes (5654 s for the modulator, 422 s for mix2), against about 234 for the previous revision from the per-run times above. Scheduled on 8 cores from the measured per-run times, CI takes about 15 minutes. The same estimate gives 35 minutes for the previous revision, whose CI run took 56.6 minutes on a machine shared with other runs. It gives 51 minutes for the revision before the settling cut, which took 49.6 minutes in CI. The five waves of tx runs take most of it, and the planted start-up fault now adds about half a minute at the end.
 
 A model bench worth 2.5 tx runs at each of the four corners, with a planted fault that reruns it, would bring the estimate to 24 to 27 minutes. The lower figure holds when the model bench is listed ahead of tx. The fault phase is then the longest single part, because each corner's model run lasts about six minutes on one thread.
+
+### CI run of revision 4
+
+The whole `.ci/run` of 67f7497 took 15.6 minutes on 8 cores with nothing else running (935 s, spec 735 s and planted faults 166 s for the modulator). The lobuf bench now loads lobuf with the extracted mix2, and with its gear steps of 6.5 ps over three baseband periods a lobuf run at tt took 194 s against 100 s for a tx run (wall time of the run folders in that CI run). Trapezoidal steps as in tx would halve it, but the bench's figures would move, and we have not made that change.
 
 ### CI run of the block rows
 

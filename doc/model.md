@@ -52,7 +52,7 @@ We chose these runs for what a fit needs.
 
 - The LO nodes are a single line, so eight LO periods after 12 ns hold the level within 0.001 dB of a 60 ns run (tt).
 - The mix run needs a whole baseband period for the image and counter-intermodulation lines, but only 10 ns of settling held the sideband within 0.01 dB of a 160 ns run (tt). It costs about 0.8 of a tx run for each nanosecond, because the extracted core dominates both.
-- A lobuf run into the copies of `benches/lobuf.sp`, whose mix2 tails have their drains on vdd, read the LO 0.26 dB higher than the whole modulator at tt (scratch). The sideband follows the LO squared, so the model was 0.5 dB high. With the real second stage as its load the LO node agrees within 0.02 dB.
+- A lobuf run into copies of the mix2 tail gates with their drains on vdd, as the lobuf bench then held, read the LO 0.26 dB higher than the whole modulator at tt (scratch). The sideband follows the LO squared, so the model was 0.5 dB high. With the real second stage as its load the LO node agrees within 0.02 dB.
 - A bench's own `.param vdd=1.2` comes after the header's corner value in a deck that a command writes, and ngspice keeps the last one. The bench therefore repeats the header's `.param` lines at the end of every deck. A first ss_hot run without them ran at 1.2 V.
 
 ## GFSK record

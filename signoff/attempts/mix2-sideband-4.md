@@ -3,13 +3,15 @@
 | Item | Value |
 |---|---|
 | Revision | revision 4 |
-| Commit | ddf84d5 |
-| Run | CI run of ddf84d5, mix2_block bench of signoff/mix2.toml |
+| Commit | ddf84d5 (circuits), run on 67f7497 |
+| Run | CI run of 67f7497, mix2_block bench of signoff/mix2.toml |
 | Netlist | mix2 extracted |
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Wanted sideband (dBm, limit -12) | TBD | TBD | TBD | TBD |
+| Wanted sideband (dBm, limit -12) | -16.0 | -17.5 | -14.2 | -15.1 |
+| Image rejection (dBc) | 37.4 | 35.2 | 35.3 | 39.1 |
+| Smallest saturation margin (mV) | 31.2 | 24.9 | 26.3 | 33.1 |
 
 ## What changed
 

@@ -3,8 +3,8 @@
 | Item | Value |
 |---|---|
 | Revision | revision 4 |
-| Commit | ddf84d5 |
-| Run | CI run of ddf84d5, tx bench |
+| Commit | ddf84d5 (circuits), run on 67f7497 |
+| Run | CI run of 67f7497, tx bench |
 | Netlist | mix2 drawn and extracted, other blocks schematic with estimated wire loads |
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
