@@ -240,7 +240,7 @@ The block benches ran once at four crossings outside CI (make crossings), on rev
 
 ## Mismatch
 
-The 30-sample run of CI gives a worst image rejection of 33.9 dBc (sample 3) and a worst carrier of -34.7 dBc (sample 30) with revision 3 (CI run of ffe8201), against 25 dBc and -25 dBc. The stretch row of 35 dBc misses by 1.1 dB. Revision 2 gave 34.6 dBc (sample 10) and -31.2 dBc (sample 30).
+The 30-sample run of CI gives a worst image rejection of 32.9 dBc (sample 3) and a worst carrier of -35.9 dBc (sample 8) with revision 4 (CI run of 67f7497), against 25 dBc and -25 dBc, and against the 31 dBc that revision 4 keeps. The stretch row of 35 dBc misses by 2.1 dB, because revision 4 spent 1.2 dB of the nominal image at tt on sideband. Revision 3 gave 33.9 dBc (sample 3) and -34.7 dBc (sample 30), and revision 2 34.6 dBc (sample 10) and -31.2 dBc (sample 30).
 
 <!-- make mismatch300: start -->
 Written by `make mismatch300` (tools/mismatch.py) from 300 fixed-seed mismatch samples of tx at tt (`signoff sim signoff/modulator.toml tx --corner tt --samples 300`), outside CI.
@@ -251,7 +251,7 @@ Written by `make mismatch300` (tools/mismatch.py) from 300 fixed-seed mismatch s
 | Carrier (dBc) | -29.61 | 156 | 0 over -25 |
 <!-- make mismatch300: end -->
 
-The run used the circuits of ffe8201 (revision 3), and all 300 samples finished. Over 300 samples the worst image rejection is 0.25 dB below the worst of CI's 30 and the worst carrier 5.1 dB above it, and every sample meets both rows. 38 samples fall under the 35 dBc stretch row. Revision 2 gave 32.55 dBc (sample 146) and -30.00 dBc (sample 248) over the same seeds.
+The run used the circuits of ffe8201 (revision 3), and all 300 samples finished. It has not been run on revision 4, whose 300 samples would take about 45 minutes on 8 cores. Over 300 samples the worst image rejection is 0.25 dB below the worst of CI's 30 and the worst carrier 5.1 dB above it, and every sample meets both rows. 38 samples fall under the 35 dBc stretch row. Revision 2 gave 32.55 dBc (sample 146) and -30.00 dBc (sample 248) over the same seeds.
 
 ## Benches
 
