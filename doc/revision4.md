@@ -70,7 +70,7 @@ Image rejection at tt should fall by about 1.5 dB, to about 35.5 dBc, and the wo
 
 ## After the review
 
-The review built the first lever in scratch copies and ran tx with the extracted core (design review, cases 32 to 39). The plan was changed as follows before it was built.
+The review built the first lever in scratch copies and ran tx with the extracted core (design review, cases 32 to 39). The plan was changed as follows.
 
 - 140 fF couplings gave only 1.35 to 1.40 times the LO at a gate. The couplings are 169 fF, sized on the mix1 bench from the LO at a gate, and lobuf takes 38 units (1.45 mA more).
 - Smaller cascodes lower their own sources and take the upper devices out of saturation at ss_cold. The cascodes keep their width and take L = 0.35 um in eight 14 um fingers, which cuts both their drain capacitance and their Vgs. The coils are 8.68 nH and the taps 0.30 pF, which keeps the cascodes in saturation at tt.
