@@ -281,7 +281,8 @@ scratch copies and ran tx with the extracted core.
        1.1 times.
      - the third lever's budget
      - The cascode change returned 1.8 dB of image, and the tails take 1.15 times the LO (0.28 pF couplings). tx at
-       tt gives 35.8 dBc with no mismatch and 33.0 dBc at the worst of 30 samples, against 35 and 31.
+       tt gives 35.8 dBc with no mismatch and 32.9 dBc at the worst of 30 samples, against 35 and 31 (CI run of
+       67f7497).
      - rows ``irr_typ`` and ``irr_mismatch``; ``irr_mismatch_stretch`` is printed
    * - 37
      - The tails keep about 11 mV at the fast, hot, low-supply crossings as built, and more tail LO would take them
@@ -292,8 +293,8 @@ scratch copies and ran tx with the extracted core.
    * - 38
      - Even with every lever, tt reaches about -12.8 to -13.2 dBm (estimate), short of -12 dBm.
      - the attempt's aim at tt
-     - A 6% higher bbgm gain (1.84 kohm of degeneration) adds 0.4 dB at every corner, within CIM3's bound
-       (-43.4 dBc at ss_cold). tx gives -11.75 dBm at tt.
+     - bbgm's gain rises by 9% (1.78 kohm of degeneration), as far as CIM3 keeps 3 dB inside its row at ss_cold
+       (-43.0 dBc). tx gives -11.6 dBm at tt (CI run of 67f7497).
      - row ``sideband`` at tt; row ``cim3``; row ``bbgm_hd3``
    * - 39
      - With the larger IF the IF cubic line at 2 fLO + 3 fBB rises to -35.6 dBc (-45.8 dBm) at ff_cold after the first

@@ -31,7 +31,7 @@ The LO at the mix1 gates and the LO at the mix2 tails, each swept at three level
 
 The mix1 bench also feeds the mix2 tail couplings from the same nodes, so its sweep raises the tail LO too. The first stage's own figures do not depend on it. Its baseband is a fixed source at bbgm's tt level, so its IF reads about 1.3 dB high at ss_hot and 1 dB low at ff_cold against tx, and every figure of the attempt comes from tx.
 
-The tables of revision 3, which set the plan of revision 4, come from `make lo-sweeps` at e81d77e and are copied here:
+The tables of revision 3, which set the plan of revision 4, come from the two `signoff sim` commands of `make lo-sweeps` on the circuits and benches of e81d77e, collected by `tools/sweeps.py --collect-only`, and are copied here:
 
 | mix1, lo_node | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
