@@ -13,7 +13,7 @@ Second stage with its coupling, bias and tank, driven as the modulator drives it
 * An IF node of mix1 is 459 ohm with 415 fF of its own (mix1 bench, ss_hot, at the operating point with the LO
 * off). The open-circuit level leaves 61.6 mV per side at the node behind the extracted core's 176 fF of
 * couplings and gate wiring, the level that the whole modulator delivers at ss_hot (tx, extracted).
-* A lobuf output is 300 ohm with 320 fF of mix1 couplings and wiring. The open-circuit level leaves 0.149 V
+* A lobuf output is about 300 ohm with about 320 fF of mix1 couplings and wiring (estimates). The open-circuit level leaves 0.149 V
 * per side behind the tail coupling, lobuf's level at ss_hot on its own bench, with the third harmonic of
 * opposite rotation at -46 dBc, lobuf's limit.
 .param rif=458.6 cif=415.4f aif=0.1437

@@ -22,7 +22,7 @@ XRU7 vg2u gu7 vss rppd w=0.5u l=19u b=0 $ as XRU1
 XRU8 vg2u gu8 vss rppd w=0.5u l=19u b=0 $ as XRU1
 
 * LO COUPLING TO THE TAIL GATES
-XCL1 gl1 loi_p cap_cmim w=13.45u l=13.45u $ 0.28 pF against the 0.25 pF tail gate and its drawn wiring sets 1.15 C' of LO, 0.16 pF on lobuf
+XCL1 gl1 loi_p cap_cmim w=13.45u l=13.45u $ 0.28 pF against the 0.25 pF tail gate and its drawn wiring, 125 mV of differential LO at tt, 0.16 pF on lobuf
 XCL2 gl2 loi_n cap_cmim w=13.45u l=13.45u $ as XCL1
 XCL3 gl3 loq_p cap_cmim w=13.45u l=13.45u $ as XCL1
 XCL4 gl4 loq_n cap_cmim w=13.45u l=13.45u $ as XCL1

@@ -8,8 +8,8 @@ Xcoil_n vdd rf_n coil $ matched to Xcoil_p
 * The tap and the cascode drains hold all the capacitance that resonates the coils, so there is no
 * separate tuning capacitor. A larger tap would load the coils harder but pull the resonance below the line.
 * The coils are tuned with the extracted core, which adds about 45 fF to each rf node, so the schematic
-* alone peaks above the line. A smaller tap gives more output at tt, but the larger rf swing then takes the
-* cascodes out of saturation at the trough at tt as well as at ff_cold.
+* alone peaks above the line. A 0.26 pF tap with 9.36 nH gave 0.1 dB more at tt, but its larger rf swing
+* left the cascodes 16 mV at the trough at tt, against 40 mV with this tap at the same drive (scratch tx).
 XCS1 rf_p out_p cap_cmim w=14u l=14u $ 0.30 pF shows 50 ohm as 1.0 kohm and tunes the coils to 2.42 GHz
 XCS2 rf_n out_n cap_cmim w=14u l=14u $ matched to XCS1
 

@@ -264,7 +264,8 @@ scratch copies and ran tx with the extracted core.
      - the second lever's budget was wrong
      - The cascodes keep their width and take L = 0.35 um (112 um in eight fingers), which lowers both their drain
        capacitance and their Vgs. The upper margins stay within 1 mV of revision 3 at every corner, and the
-       extracted block gains 0.6 to 1.3 dB of sideband and 1.6 to 2.2 dB of image rejection.
+       extracted block gains 0.6 to 1.3 dB of sideband and 1.6 to 2.2 dB of image rejection (scratch sign-off run
+       of the candidate at revision 3's drive).
      - row ``sideband`` of ``signoff/mix2.toml`` (extracted, with DRC and LVS of the redrawn core); tx at every corner
    * - 35
      - After the first lever alone, the cascodes leave saturation at the rf trough at ff_cold (XMC4 at -22.8 mV, rf

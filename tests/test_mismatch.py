@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import mismatch  # noqa: E402
+import notes  # noqa: E402
 
 
 def test_sample_is_read():
@@ -30,11 +31,12 @@ def test_worst_in_either_order(order):
 
 def test_section_replaces_only_its_markers():
     text = f"before\n{mismatch.START}\nold\n{mismatch.END}\nafter\n"
-    new = mismatch.replace_section(text, mismatch.section({1: {"irr_db": 24.0, "carrier_dbc": -26.0}}))
+    new = notes.replace_section(text, mismatch.section({1: {"irr_db": 24.0, "carrier_dbc": -26.0}}), mismatch.START,
+                                mismatch.END)
     assert new.startswith("before\n") and new.endswith("\nafter\n") and "old" not in new
     assert "| 24.00 | 1 | 1 under 25 |" in new
-    with pytest.raises(mismatch.MismatchError):
-        mismatch.replace_section("no markers", "x")
+    with pytest.raises(notes.NotesError):
+        notes.replace_section("no markers", "x", mismatch.START, mismatch.END)
 
 
 def test_absent_run_fails(tmp_path):

@@ -6,6 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import decks  # noqa: E402
+import notes  # noqa: E402
 import sweeps  # noqa: E402
 
 
@@ -64,8 +65,8 @@ def test_garbled_figure_fails(tmp_path, printed):
 
 def test_section_must_appear_once():
     text = f"a\n{sweeps.START}\nold\n{sweeps.END}\nb\n"
-    assert sweeps.replace_section(text, "new") == "a\nnew\nb\n"
-    with pytest.raises(sweeps.SweepError):
-        sweeps.replace_section("a\nb\n", "new")
-    with pytest.raises(sweeps.SweepError):
-        sweeps.replace_section(text + text, "new")
+    assert notes.replace_section(text, "new", sweeps.START, sweeps.END) == "a\nnew\nb\n"
+    with pytest.raises(notes.NotesError):
+        notes.replace_section("a\nb\n", "new", sweeps.START, sweeps.END)
+    with pytest.raises(notes.NotesError):
+        notes.replace_section(text + text, "new", sweeps.START, sweeps.END)

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+import notes
+
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "modulator.sim.tx" / "spec" / "tx"
 NOTES = ROOT / "doc" / "design_notes.md"
@@ -65,20 +67,14 @@ def section(samples):
     ])
 
 
-def replace_section(text, new):
-    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
-        raise MismatchError("the design notes do not hold exactly one mismatch section between its markers")
-    return text[:text.index(START)] + new + text[text.index(END) + len(END):]
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Worst image and carrier of the 300-sample tx run, into the notes.")
     parser.add_argument("--samples", type=int, default=300)
     arguments = parser.parse_args(argv)
     try:
         samples = collect(RUNS, arguments.samples)
-        NOTES.write_text(replace_section(NOTES.read_text(), section(samples)))
-    except (OSError, MismatchError) as error:
+        NOTES.write_text(notes.replace_section(NOTES.read_text(), section(samples), START, END))
+    except (OSError, MismatchError, notes.NotesError) as error:
         print(f"mismatch: {error}", file=sys.stderr)
         return 1
     print(section(samples))

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from crossings import CrossingError, parse_figures
 from decks import DeckError, deck_parameter
+import notes
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/modulator.toml"
@@ -75,12 +76,6 @@ def table(bench, parameter, values, scales, names, found, corners=CORNERS):
     return "\n".join(lines)
 
 
-def replace_section(text, new):
-    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
-        raise SweepError("the design notes do not hold exactly one sweep section between its markers")
-    return text[:text.index(START)] + new + text[text.index(END) + len(END):]
-
-
 def run(bench, parameter, values, jobs):
     """signoff sim exits 1 when a row misses at a swept value, which is a result here; the figures decide."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--at",
@@ -118,8 +113,8 @@ def main(argv=None):
             "Written by `make lo-sweeps` (tools/sweeps.py), which runs each bench at the four corners with "
             "`signoff sim " + CONFIG + " BENCH --at`, the drawn mix2 extracted, outside CI.", "",
             "\n\n".join(tables), END])
-        NOTES.write_text(replace_section(NOTES.read_text(), section))
-    except (OSError, SweepError) as error:
+        NOTES.write_text(notes.replace_section(NOTES.read_text(), section, START, END))
+    except (OSError, SweepError, notes.NotesError) as error:
         print(f"sweeps: {error}", file=sys.stderr)
         return 1
     print(section)

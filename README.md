@@ -156,7 +156,7 @@ which runs the measurement code's tests, draws mix2 (`make layout`), and then ru
 | `make mismatch300` | tx at 300 fixed-seed mismatch samples, worst image and carrier into the design notes (outside CI) |
 | `make lo-sweeps` | the LO at the mix1 gates (mix1 bench) and at the mix2 tails (mix2_block) at three levels and four corners, into the design notes (outside CI) |
 
-`signoff sim` exits non-zero when a row misses at the corner it ran, so `make sim` ends with an error while the sideband row stands open, after printing every figure and row.
+`signoff sim` exits non-zero when a row misses at the corner it ran. Every tx row is met at tt, so `make sim` ends without error on a fresh clone (rc 0, on 4876dfb). At ss_hot the sideband row misses, so `signoff sim signoff/modulator.toml tx --corner ss_hot` exits non-zero after printing every figure and row.
 
 The project needs:
 - signoff (installed on the sign-off machine),
@@ -166,7 +166,7 @@ The project needs:
 - OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys on PATH, for the generator's flow,
 - Python 3 with the packages in `requirements.txt`.
 
-A tx run took 72 s on one thread at tt (`make sim` on a fresh clone of this revision), and about 2.5 CPU minutes on the machine of the earlier CI runs. The whole `.ci/run` of 67f7497, from a clean clone with an empty HOME and nothing else running, took 15.6 minutes on 8 cores (935 s). The modulator configuration spent 12.3 minutes on its benches and 2.8 minutes on its three planted faults, while the drawn core's configuration ran beside it. The CI run of 2fbc4ab took 13.4 minutes, before the lobuf bench took the extracted mix2 as its load. The same script on ffe8201, on the slower machine, took 28.4 minutes. signoff starts the benches in the order of the rows of the locked limits, so the 34 tx runs come first and the flow last, and the planted model fault reruns the model bench at every corner, two at a time. The model bench runs its block fits and both model runs beside its own tx run. The step changes of tx, mix2_block and the start-up bench are in the design notes (section Bench run time).
+A tx run took 72 s on one thread at tt (`make sim` on a fresh clone of 2fbc4ab), and about 2.5 CPU minutes on the machine of the earlier CI runs. The whole `.ci/run` of 67f7497, from a clean clone with an empty HOME and nothing else running, took 15.6 minutes on 8 cores (935 s). The modulator configuration spent 12.3 minutes on its benches and 2.8 minutes on its three planted faults, while the drawn core's configuration ran beside it. The CI run of 2fbc4ab took 13.4 minutes, before the lobuf bench took the extracted mix2 as its load. The same script on ffe8201, on the slower machine, took 28.4 minutes. signoff starts the benches in the order of the rows of the locked limits, so the 34 tx runs come first and the flow last, and the planted model fault reruns the model bench at every corner, two at a time. The model bench runs its block fits and both model runs beside its own tx run. The step changes of tx, mix2_block and the start-up bench are in the design notes (section Bench run time).
 
 ## Layout of the repository
 

@@ -19,7 +19,7 @@ All figures are in dBm against -12 dBm at every corner.
 - **Both stages convert in proportion to K.** A square-law multiplier gives sqrt(Ku Kt) v_LO v_IF in the second stage and 4 K x y in the first, so ss_hot loses the mobility twice. The IF at an upper gate is 80.2 mV at tt and 50.9 mV at ss_hot (CI run of 67f7497, tx), and the sideband spans 9.6 dB over the corners.
 - **The IF node is set by its capacitance and conductance.** mix1's IF node holds about 400 fF and 3 mS, so the IF follows the IF current, and any width added to mix1 or to the mix2 upper devices loads the same node. Revision 3 gained 16 to 19% of IF for 1.7 times mix1's current.
 - **The LO at the mix1 gates was the cheapest lever.** The quad's output is linear in its LO, and the LO's share of the quad's fourth-order term lands on an IF at 3 fLO - fBB, which reaches the image only through the IF node's roll-off. 1.5 times the LO at the gates gave 2.7 to 3.4 dB more IF at every corner, with the IF image 66 dBc down and the quads' current floor at 0.064 (mix1 bench, revision 4). It needs couplings twice as large, and lobuf 1.45 mA more to hold its level under them.
-- **Short cascodes, not small ones.** A smaller cascode keeps its own margin and lowers its source, which takes the upper devices out of saturation at ss_cold. L = 0.35 um at the same width lowers both the drain capacitance and the Vgs, and gave 0.6 to 1.3 dB of sideband and 1.6 to 2.2 dB of image rejection on the drawn core. The smaller drains let the coils grow from 8 to 8.68 nH at Q 8.
+- **Short cascodes, not small ones.** A smaller cascode keeps its own margin and lowers its source, which takes the upper devices out of saturation at ss_cold. L = 0.35 um at the same width lowers both the drain capacitance and the Vgs, and gave 0.6 to 1.3 dB of sideband and 1.6 to 2.2 dB of image rejection on the drawn core (mix2_block at revision 3's drive, a scratch sign-off run of the candidate). The smaller drains let the coils grow from 8 to 8.68 nH at Q 8.
 - **The LO at the tails trades image for output.** 1.2 times the LO gives 1.5 to 1.6 dB of sideband and costs 2.5 to 2.9 dB of image rejection and 23 to 25 mV of tail margin at every corner (make lo-sweeps on revision 3). Revision 4 spends 1.15 times, which leaves 35.8 dBc at tt with no mismatch and 32.9 dBc at the worst of 30 samples, against the 35 and 31 dBc that it keeps.
 - **The baseband is held by CIM3.** mix1's CIM3 grows with the square of the baseband against the wanted line. bbgm's gain of 0.87 leaves CIM3 at -43.0 dBc at ss_cold, 3 dB inside the row.
 - **The stack has no millivolts left.** The cascode gates sit on vdd, so at ss_cold with 1.08 V the cascode sources are near 0.54 V, and the tails and upper devices share that with the LO and IF swings on top. With revision 4's IF an upper device leaves saturation at the IF crest at ss_cold, and with its output swing a cascode leaves saturation at the rf trough at ff_cold. Both are listed as an open item.
@@ -151,13 +151,13 @@ Revision 4 takes the mix1 LO, short cascodes under larger coils, a little more t
 | supply current at tt (mA) | 26.9 | 28.6 |
 
 - **The couplings were sized from an estimate.** 140 fF from an estimated gate capacitance gave 1.35 to 1.40 times the LO at a gate in tx. The mix1 bench now prints the LO at a gate (`gate_lo_mv`), and 169 fF gives 1.50 times at tt and 1.47 to 1.54 elsewhere.
-- **Larger couplings shunt the baseband.** The gate's capacitance behind its 10 kohm rose, and the baseband corner moved from 62 to 47 MHz at tt, which costs 0.47 dB of baseband at the gate behind bbgm's 1050 ohm (scratch AC deck, tt). The IF therefore rose 3.0 dB at tt rather than the 3.3 dB of the first sweep (mix1 bench), and CIM3 fell by about 1 dB, which left room for bbgm's higher gain.
-- **lobuf fell 12% under the heavier gates.** Its node went from 167 to 147 mV at tt with the old sizes (lobuf bench, still with its copies of the tail gates). 38 units with 164 ohm of degeneration restore the level at 1.45 mA more. With the real second stage as its load the level is 149 to 168 mV over the corners and HD3 -53.3 dBc or better (lobuf bench). Scaling the degeneration with the units left ss_hot 4% low, and a larger rsil load helped ff_cold most, where rsil is lowest.
+- **Larger couplings shunt the baseband.** The gate's capacitance behind its 10 kohm rose, and the baseband corner moved from 62 to 47 MHz at tt, which costs 0.47 dB of baseband at the gate behind bbgm's 1050 ohm (scratch AC deck, tt). The IF therefore rose 3.0 dB at tt rather than the 3.3 dB of the first sweep (scratch run of the mix1 bench before its baseband level moved to 81 mV), and CIM3 fell by about 1 dB, which left room for bbgm's higher gain.
+- **lobuf fell 12% under the heavier gates.** Its node went from 167 to 147 mV at tt with the old sizes (scratch run of the lobuf bench of that time, which still held copies of the tail gates). 38 units with 164 ohm of degeneration restore the level at 1.45 mA more. With the real second stage as its load the level is 149 to 168 mV over the corners and HD3 -53.3 dBc or better (lobuf bench). Scaling the degeneration with the units left ss_hot 4% low, and a larger rsil load helped ff_cold most, where rsil is lowest.
 - **The lobuf bench held copies of the tail gates.** Revision 4 changed the tail couplings, which the copies would have missed. The bench now loads lobuf with the real mix2_in and the extracted mix2 with its drains on vdd, and the real gate wiring lowers lobuf's level by about 7 mV against the copies' 45 fF estimate (lobuf bench, tt).
 - **Smaller cascodes starve the upper devices.** Halving the cascodes lowered their sources by 77 to 101 mV and took an upper device 108 mV out of saturation at ss_cold (scratch, schematic). Shortening them to L = 0.35 um at the same width lowers both their drain capacitance and their Vgs.
-- **Wide cascode fingers raised the carrier through the layout.** With four fingers of 20 um or more the array grew taller, and the script routed the upper-gate ports out past the LO spines, which added about 3 fF of LO to two upper gates. The carrier rose by about 5 dB (extracted, tt). Eight fingers of 14 um avoid it.
-- **Schematic tuning misleads the tank.** The extracted core adds about 45 fF to each rf node, so a tank tuned on the schematic gained 0.67 dB there and 0.20 dB extracted. The coils and taps were tuned on extracted candidates.
-- **The cascode threshold probes must follow the finger width.** Probes of 10 um fingers read the margin of 14 um fingers about 20 mV high, so the probes now use the cascodes' own finger.
+- **Wide cascode fingers raised the carrier through the layout.** With four fingers of 20 um or more the array grew taller, and the script routed the upper-gate ports out past the LO spines, which added about 3 fF of LO to two upper gates. The carrier rose by about 5 dB (scratch mix2_block runs on extracted candidates, tt). Eight fingers of 14 um avoid it.
+- **Schematic tuning misleads the tank.** The extracted core adds about 45 fF to each rf node, so a tank tuned on the schematic gained 0.67 dB there and 0.20 dB extracted (scratch mix2_block runs, tt). The coils and taps were tuned on extracted candidates.
+- **The cascode threshold probes must follow the finger width.** Probes of 10 um fingers read the margin of 14 um fingers about 20 mV high (scratch), so the probes now use the cascodes' own finger.
 - **The tap trades output for cascode margin.** A 0.26 pF tap with 9.36 nH coils gave the most output, but the cascodes kept 16 mV at tt before the tail LO and baseband rose. The 0.30 pF tap with 8.68 nH costs 0.1 dB and keeps 40 mV there at the same drive (scratch tx, tt).
 - **The IF cubic line rose by 11 dB.** The line at 2 fLO + 3 fBB (2456.25 MHz) comes from the upper devices' IF port and grows with the square of the IF against the wanted line. With 1.5 times the IF it is -39.6 dBc at tt and -31.7 dBc at ff_cold, against -50.6 dBc at tt with revision 3 (CI runs of 67f7497 and 2fbc4ab, tx). It is the strongest line after the image and sets the function row at ff_cold (31.7 dB against 20 dB). At ff_cold it lies at -39.6 dBm, close to the -40 dBm of the in-band mask three channels off, although the mask applies to the GFSK record, whose constant envelope does not make this line, and which holds -80.0 dBm there in the model.
 - **Two mix2 devices leave saturation for part of a cycle.** An upper device at the IF crest at ss_cold (-27.5 mV) and a cascode at the rf trough at ff_cold (-134.5 mV). ff_cold delivers 4 dB more than the row asks, and its cascode sources sit at 0.84 V. The signals of a single sideband have a constant envelope, so I and Q compress alike, and image rejection, CIM3 and the 1.2 GHz output hold their rows at both corners. No row reads the margin, and the item is listed as mix2-headroom.

@@ -15,7 +15,7 @@
 
 ## What changed
 
-- The cascodes are 112/0.35 um in eight fingers instead of 120/0.5 um in twelve, and the core was drawn again. The shorter channel puts a third less capacitance on each rf node and lowers the cascodes' Vgs, so the upper devices keep their margin. On its own, at revision 3's drive, this gave 0.6 to 1.3 dB of sideband and 1.6 to 2.2 dB of image rejection at every corner (extracted).
+- The cascodes are 112/0.35 um in eight fingers instead of 120/0.5 um in twelve, and the core was drawn again. The shorter channel puts a third less capacitance on each rf node and lowers the cascodes' Vgs, so the upper devices keep their margin. On its own, at revision 3's drive, this gave 0.6 to 1.3 dB of sideband and 1.6 to 2.2 dB of image rejection at every corner (extracted, a scratch sign-off run of the candidate).
 - The tank takes 8.68 nH coils at Q 8 and 0.30 pF taps, and the tail couplings 0.28 pF.
 - The bench drives the core at revision 4's ss_hot levels: 61.6 mV of IF behind mix1's own 459 ohm and 415 fF, and 0.149 V of LO behind 300 ohm and 320 fF.
 
