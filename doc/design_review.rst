@@ -250,7 +250,7 @@ scratch copies and ran tx with the extracted core.
      - the ``mix1`` bench prints ``gate_lo_mv``; ``make lo-sweeps``; rows ``sideband`` and ``mix1_if_level``
    * - 33
      - With 1.4 times the IF at the upper gates, the upper device at the IF crest leaves saturation at ss_cold
-       (XMU7 at -10.8 mV, upper gate at 1.015 V, tx, extracted), where the whole stack has 1.08 V, and image
+       (XMU7 at -10.8 mV, upper gate at 1.015 V, scratch tx, extracted), where the whole stack has 1.08 V, and image
        rejection there falls from 36.2 to 34.1 dBc.
      - the square-root cell compresses its IF input at ss_cold
      - No fix within the stack. Lowering the tail drains takes the same millivolts from the tails, and wider
@@ -269,11 +269,11 @@ scratch copies and ran tx with the extracted core.
      - row ``sideband`` of ``signoff/mix2.toml`` (extracted, with DRC and LVS of the redrawn core); tx at every corner
    * - 35
      - After the first lever alone, the cascodes leave saturation at the rf trough at ff_cold (XMC4 at -22.8 mV, rf
-       from 1.001 to 1.629 V), since ff_cold delivers 1.8 dB more than the row asks and its cascode source sits at
+       from 1.001 to 1.629 V, scratch tx), since ff_cold delivers 1.8 dB more than the row asks and its cascode source sits at
        0.84 V. A larger coil raises the rf swing further.
      - the output compresses at ff_cold
-     - The tap is 0.30 pF (8.68 nH coils) rather than the 0.26 pF that gave the most output, which keeps 40 mV on
-       the cascodes at tt for 0.1 dB. At ff_cold the cascodes still leave saturation at the trough. The output of
+     - The tap is 0.30 pF (8.68 nH coils) rather than the 0.26 pF that gave the most output, which kept 40 mV on
+       the cascodes at tt at the first lever's drive for 0.1 dB (scratch tx), and 11.6 mV in the final circuit. At ff_cold the cascodes still leave saturation at the trough. The output of
        a single sideband has a constant envelope, and image rejection, CIM3 and the 1.2 GHz output at ff_cold
        hold their rows. Listed as the open item mix2-headroom.
      - tx at ff_cold; the margins are in ``sideband-4.md``
@@ -289,7 +289,8 @@ scratch copies and ran tx with the extracted core.
      - The tails keep about 11 mV at the fast, hot, low-supply crossings as built, and more tail LO would take them
        out of saturation there (estimate).
      - headroom at a crossing
-     - Checked at the crossings with the final tail coupling.
+     - Checked at the crossings with the final tail coupling: the tails keep 1.7 and 0.8 mV there at the drive of
+       ss_hot, and the margin is part of the open item mix2-headroom.
      - ``make crossings`` (``mix2_block`` at fast_hot_low and fast_wcs)
    * - 38
      - Even with every lever, tt reaches about -12.8 to -13.2 dBm (estimate), short of -12 dBm.

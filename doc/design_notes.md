@@ -18,12 +18,12 @@ All figures are in dBm against -12 dBm at every corner.
 
 - **Both stages convert in proportion to K.** A square-law multiplier gives sqrt(Ku Kt) v_LO v_IF in the second stage and 4 K x y in the first, so ss_hot loses the mobility twice. The IF at an upper gate is 80.2 mV at tt and 50.9 mV at ss_hot (CI run of 67f7497, tx), and the sideband spans 9.6 dB over the corners.
 - **The IF node is set by its capacitance and conductance.** mix1's IF node holds about 400 fF and 3 mS, so the IF follows the IF current, and any width added to mix1 or to the mix2 upper devices loads the same node. Revision 3 gained 16 to 19% of IF for 1.7 times mix1's current.
-- **The LO at the mix1 gates was the cheapest lever.** The quad's output is linear in its LO, and the LO's share of the quad's fourth-order term lands on an IF at 3 fLO - fBB, which reaches the image only through the IF node's roll-off. 1.5 times the LO at the gates gave 2.7 to 3.4 dB more IF at every corner, with the IF image 66 dBc down and the quads' current floor at 0.064 (mix1 bench, revision 4). It needs couplings twice as large, and lobuf 1.45 mA more to hold its level under them.
+- **The LO at the mix1 gates was the cheapest lever.** The quad's output is linear in its LO, and the LO's share of the quad's fourth-order term lands on an IF at 3 fLO - fBB, which reaches the image only through the IF node's roll-off. 1.5 times the LO at the gates gave 2.7 to 3.4 dB more IF at every corner, with the IF image 66 dBc down and the quads' current floor at 0.064 (scratch runs of the mix1 bench while sizing). It needs couplings twice as large, and lobuf 1.45 mA more to hold its level under them.
 - **Short cascodes, not small ones.** A smaller cascode keeps its own margin and lowers its source, which takes the upper devices out of saturation at ss_cold. L = 0.35 um at the same width lowers both the drain capacitance and the Vgs, and gave 0.6 to 1.3 dB of sideband and 1.6 to 2.2 dB of image rejection on the drawn core (mix2_block at revision 3's drive, a scratch sign-off run of the candidate). The smaller drains let the coils grow from 8 to 8.68 nH at Q 8.
 - **The LO at the tails trades image for output.** 1.2 times the LO gives 1.5 to 1.6 dB of sideband and costs 2.5 to 2.9 dB of image rejection and 23 to 25 mV of tail margin at every corner (make lo-sweeps on revision 3). Revision 4 spends 1.15 times, which leaves 35.8 dBc at tt with no mismatch and 32.9 dBc at the worst of 30 samples, against the 35 and 31 dBc that it keeps.
 - **The baseband is held by CIM3.** mix1's CIM3 grows with the square of the baseband against the wanted line. bbgm's gain of 0.87 leaves CIM3 at -43.0 dBc at ss_cold, 3 dB inside the row.
 - **The stack has no millivolts left.** The cascode gates sit on vdd, so at ss_cold with 1.08 V the cascode sources are near 0.54 V, and the tails and upper devices share that with the LO and IF swings on top. With revision 4's IF an upper device leaves saturation at the IF crest at ss_cold, and with its output swing a cascode leaves saturation at the rf trough at ff_cold. Both are listed as an open item.
-- **Out of reach at ss_hot.** ss_hot misses by 5.5 dB. Every lever that is left costs a bound (make lo-sweeps on revision 4, section LO levers): the tail LO costs image rejection at tt, the baseband costs CIM3 at ss_cold, a larger IF costs the headroom at ss_cold, and a smaller tap the cascode margin at tt. The 1.4 mA left at tt would buy well under 1 dB.
+- **Out of reach at ss_hot.** ss_hot misses by 5.5 dB. Every lever that is left costs a bound (make lo-sweeps on revision 4, section LO levers): the tail LO costs image rejection at tt, the baseband costs CIM3 at ss_cold, a larger IF costs the headroom at ss_cold, and a smaller tap the cascode margin at tt. The 1.4 mA left at tt would buy well under 1 dB (estimate).
 
 ## LO levers
 
@@ -234,8 +234,8 @@ The block benches ran once at four crossings outside CI (make crossings), on rev
 
 - **bbgm at fast and hot with a low supply.** At ff, 85 C and 1.08 V its HD3 is -36.1 dBc, and -31.8 dBc with wcs passives, with the real mix1 as its load (revision 3: -36.4 and -31.9 dBc). Both miss the -50 dBc of the bbgm_hd3 row. vcm1 follows the quads' threshold down to 0.70 V there while bbgm's input devices need a higher drain at the input crest. This is listed in the open items.
 - **The bias currents fall just under 20% at fast and hot with wcs passives.** At ff, 85 C, 1.08 V and wcs passives lobuf's current is 0.796 and bbgm's 0.794 of their design value, against the 0.8 of the bias rows (bias bench, fast_wcs). lobuf's HD3 there is -51.8 dBc, 5.8 dB inside its row, so only bbgm's linearity is hurt. This is listed in the open items.
-- **The IF falls further there.** mix1 delivers 69.5 and 68.8 mV at its IF node at the two fast and hot crossings, against 91.7 mV at tt (mix1 bench), which adds to the open sideband at ss_hot.
-- **The quads come close to cut-off there.** With 1.5 times the LO the smallest quad current over its mean is 0.044 and 0.032 at the two fast and hot crossings (mix1 bench), against 0.067 at tt. CIM3 and the IF image hold -44.3 and -69.2 dBc or better there.
+- **The IF falls further there.** mix1 delivers 69.5 and 68.8 mV at its IF node at the two fast and hot crossings, against 92.8 mV at tt (mix1 bench, CI run of 67f7497), which adds to the open sideband at ss_hot.
+- **The quads come close to cut-off there.** With 1.5 times the LO the smallest quad current over its mean is 0.044 and 0.032 at the two fast and hot crossings (mix1 bench), against 0.065 at tt (make lo-sweeps on revision 4). CIM3 and the IF image hold -44.3 and -69.2 dBc or better there.
 - **mix2's tails keep about 1 mV of margin there.** With 1.15 times the LO at the tails, the block's smallest saturation margin is 1.7 and 0.8 mV at those crossings, at the drive that the modulator gives at ss_hot (mix2_block). The upper devices keep 14.3 mV at slow_cold and 1.7 mV at slow_bcs at that drive, and the larger IF that the modulator delivers when cold takes them out of saturation at the crest, as at ss_cold. No row reads the margin, and it is part of the open item mix2-headroom.
 
 ## Mismatch
