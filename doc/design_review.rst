@@ -306,3 +306,8 @@ scratch copies and ran tx with the extracted core.
        function row there (31.7 dB against 20 dB). The in-band mask applies to the GFSK record, which the model carries
        with its cubic terms.
      - rows ``function`` and ``gfsk_3ch``; tx prints ``if_cubic_dbc``
+   * - 40
+     - With the baseband common mode at 0.85 V, CIM3 reads -35.9 dBc at ff, 85 C, 1.08 V (bcs).
+     - costs cim3 above 0.80 V
+     - The datasheet states 0.70 to 0.80 V.
+     - configuration ``bb_common_mode``, both ends; stretch row ``cim3_above_range``

@@ -462,3 +462,125 @@ def test_model_log_that_disagrees_with_values_fails(tree, capsys):
     log.write_text(log.read_text().replace("sideband_error_db = 0.0300", "sideband_error_db = 0.0400"))
     assert run_tool(tree) == 1
     assert "agreement" in capsys.readouterr().err
+
+
+# CONFIGURATION WITH CORNERS OF ITS OWN
+RANGE_CONFIG = """[[corner]]
+name = "tt_low"
+process = "tt"
+vdd = 1.2
+temp = 27
+params = {vbb = 0.7}
+
+[[corner]]
+name = "hot_high"
+process = "ss"
+vdd = 1.08
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = {vbb = 0.8}
+
+[[corner]]
+name = "hot_above"
+process = "ss"
+vdd = 1.08
+temp = 85
+res = "wcs"
+params = {vbb = 0.85}
+
+[[spec]]
+name = "cim3"
+figure = "tx.cim3_dbc"
+max = -40
+unit = "dBc"
+corners = ["tt_low", "hot_high"]
+reason = "the ends of the range"
+about = "CIM3"
+
+[[spec]]
+name = "hd3"
+figure = "bbgm.hd3_dbc"
+max = -50
+unit = "dBc"
+corners = ["tt_low"]
+reason = "the typical end alone"
+about = "bbgm HD3"
+
+[[spec]]
+name = "cim3_above"
+figure = "tx.cim3_dbc"
+max = -40
+unit = "dBc"
+corners = ["hot_above"]
+reason = "above the range"
+stretch = true
+about = "CIM3 above the range"
+"""
+RANGE_VALUES = [("cim3", "tt_low", -44.5, "dBc"), ("cim3", "hot_high", -40.58, "dBc"),
+                ("hd3", "tt_low", -61.0, "dBc"), ("cim3_above", "hot_above", -35.91, "dBc")]
+RANGE_REPORT = {"cim3": (-40.58, "pass"), "hd3": (-61.0, "pass"), "cim3_above": (-35.91, None)}
+RANGE_MARKERS = f"\n{datasheet.marker('range', False)}\n{datasheet.marker('range', True)}\n"
+RANGE_TABLE = "\n".join([
+    "| Corner | Process | Supply (V) | Temperature (C) | Passives | Baseband common mode (V) "
+    "| cim3 (<= -40 dBc) | hd3 (<= -50 dBc) | cim3_above (stretch, <= -40 dBc) |",
+    "| --- | --- | --- | --- | --- | --- | --- | --- | --- |",
+    "| tt_low | tt | 1.2 | 27 | typical | 0.7 | -44.5 | -61.0 | n/a |",
+    "| hot_high | ss | 1.08 | 85 | wcs | 0.8 | -40.6 | n/a | n/a |",
+    "| hot_above | ss | 1.08 | 85 | res wcs, cap typical, hbt typical | 0.85 | n/a | n/a | -35.9 |",
+])
+
+
+def add_range(tree):
+    """A finished run of a configuration whose corners are not the modulator's, with markers in the datasheet."""
+    (tree / "signoff" / "range.toml").write_text(RANGE_CONFIG)
+    write_run(tree / datasheet.BUILD / "range", RANGE_VALUES, RANGE_REPORT, {},
+              {"tx": ["tt_low", "hot_high", "hot_above"], "bbgm": ["tt_low"]})
+    for bench, names in (("tx", ["tt_low", "hot_high", "hot_above"]), ("bbgm", ["tt_low"])):
+        for name in names:
+            path = tree / datasheet.BUILD / "range" / "spec" / bench / name / "cells.spice"
+            path.write_text(SCHEMATIC.format(bench=bench))
+    datasheet_path = tree / "doc" / "datasheet.md"
+    datasheet_path.write_text(datasheet_path.read_text() + RANGE_MARKERS)
+
+
+def test_own_corners_get_a_table_of_their_own(tree):
+    add_range(tree)
+    assert run_tool(tree) == 0
+    text = (tree / "doc" / "datasheet.md").read_text()
+    assert RANGE_TABLE in text
+    assert "configuration range, whose runs simulated the schematic." in text
+    assert "Rows not met: cim3_above is stretch, missed at hot_above." in text
+    assert table_of(text)[0] == ["Row", "Figure", "Limit", "tt", "ss", "Netlist", "Run", "Status"]
+    assert "range" not in (tree / "README.md").read_text()
+
+
+def test_own_table_names_a_miss_of_a_binding_row(tree):
+    add_range(tree)
+    path = tree / datasheet.BUILD / "range" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("hot_high,-40.58", "hot_high,-39.5"))
+    report = tree / datasheet.BUILD / "range" / "report.json"
+    report.write_text(report.read_text().replace("-40.58", "-39.5").replace('"status": "pass"', '"status": "fail"', 1))
+    assert run_tool(tree) == 0
+    text = (tree / "doc" / "datasheet.md").read_text()
+    assert "Rows not met: cim3 is missed at hot_high; cim3_above is stretch, missed at hot_above." in text
+
+
+def test_own_table_without_its_markers_fails_and_writes_nothing(tree, capsys):
+    add_range(tree)
+    path = tree / "doc" / "datasheet.md"
+    path.write_text(path.read_text().replace(RANGE_MARKERS, ""))
+    assert run_tool(tree) == 1
+    assert "make datasheet: range start" in capsys.readouterr().err
+    assert (tree / "README.md").read_text() == DOCUMENT
+
+
+def test_own_table_with_a_missing_corner_fails(tree, capsys):
+    add_range(tree)
+    path = tree / datasheet.BUILD / "range" / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if "hot_high" not in line))
+    report = tree / datasheet.BUILD / "range" / "report.json"
+    report.write_text(report.read_text().replace("-40.58", "-44.5"))
+    assert run_tool(tree) == 1
+    assert "no range:cim3 at hot_high" in capsys.readouterr().err

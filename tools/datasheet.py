@@ -64,6 +64,8 @@ CORE = "mix2"
 PENDING = Path("signoff/pending")
 BENCH_NETLISTS = {"model": "model", "logic": "RTL", "flow": "routed generator"}
 NOT_JUDGED = "n/a"
+PASSIVES = ("res", "cap", "hbt")
+PARAMETERS = {"vbb": "Baseband common mode (V)"}
 NO_FIGURE = "none"
 MODEL_FIGURES = (
     ("model_sideband_dbm", "Wanted sideband, model", "dBm"),
@@ -432,16 +434,28 @@ def config_names(tree):
     return [TOP] + [name for name in names if name != TOP]
 
 
-def read_config(tree, config):
-    """Corner names and rows of one configuration, those of the files that it includes first."""
+def config_files(tree, config):
+    """Path of one configuration, and its tables with those of the files that it includes first."""
     path = tree / "signoff" / f"{config}.toml"
     own = read_toml(path)
     included = own.get("include", [])
     included = [included] if isinstance(included, str) else included
-    tables = [read_toml(tree / name) for name in included] + [own]
+    return path, [read_toml(tree / name) for name in included] + [own]
+
+
+def read_corners(tree, config):
+    """The corners of one configuration as they are written, those of the files that it includes first."""
+    path, tables = config_files(tree, config)
     corners = [corner for table in tables for corner in table.get("corner", [])]
     if not corners or not all(corner.get("name") for corner in corners):
         raise InputError(f"{path} and the files that it includes name no corners, or a corner without a name")
+    return corners
+
+
+def read_config(tree, config):
+    """Corner names and rows of one configuration, those of the files that it includes first."""
+    path, tables = config_files(tree, config)
+    corners = read_corners(tree, config)
     rows = [spec_row(config, spec, corners, path) for table in tables for spec in table.get("spec", [])]
     return [corner["name"] for corner in corners], rows
 
@@ -643,16 +657,23 @@ def gather_model(run, rows, values, corners):
 
 
 def gather_tables(tree, label, allowed):
-    """Rows of the results table and figures of the model table, read and checked before anything is written."""
+    """Rows of the results table, figures of the model table and the tables of the configurations that run at
+    corners of their own, read and checked before anything is written."""
     pending = read_pending(tree / PENDING)
-    corners, rows, model = [], [], None
+    corners, rows, model, own = [], [], None, {}
     unused = set(allowed)
+    top = set(read_config(tree, TOP)[0])
     for config in config_names(tree):
         run = tree / BUILD / config
         report = read_report(run)
         values = read_values(run / "spec/values.csv")
         names, specs = read_config(tree, config)
-        corners += [corner for corner in names if corner not in corners]
+        if set(names) <= top:
+            corners += [corner for corner in names if corner not in corners]
+            table = rows
+        else:
+            own[config] = {"corners": read_corners(tree, config), "rows": []}
+            table = own[config]["rows"]
         if stray := sorted(set(values) - {row.name for row in specs}):
             raise InputError(f"{run / 'spec/values.csv'} has rows that {config}.toml does not define: "
                              f"{', '.join(stray)}")
@@ -672,13 +693,13 @@ def gather_tables(tree, label, allowed):
                 cells, worst, met = {}, (None, None), False
                 netlist = BENCH_NETLISTS.get(row.bench, NO_FIGURE)
             check_report(report, run / "report.json", row, worst[0], met, reason)
-            rows.append({"row": row, "cells": cells, "netlist": netlist, "run": f"{label}, {row.bench}",
-                         "status": status_text(row, met, reason, not entries)})
+            table.append({"row": row, "cells": cells, "netlist": netlist, "run": f"{label}, {row.bench}",
+                          "status": status_text(row, met, reason, not entries)})
         if config == TOP:
             model = gather_model(run, specs, values, names)
     if unused:
         raise InputError(f"--allow-missing names {', '.join(sorted(unused))}, which is no row of the configurations")
-    return {"corners": corners, "rows": rows, "model": model, "label": label}
+    return {"corners": corners, "rows": rows, "model": model, "own": own, "label": label}
 
 
 def markdown(header, lines):
@@ -724,6 +745,44 @@ def model_block(tables):
             + markdown(["Figure", "Unit", "Netlist", *model["corners"]], lines))
 
 
+def conditions_text(corner):
+    """Process, supply, temperature and passives of a corner as it is written."""
+    passives = [corner.get(part, "typical") for part in PASSIVES]
+    if len(set(passives)) > 1:
+        passives = [", ".join(f"{part} {value}" for part, value in zip(PASSIVES, passives))]
+    return [corner.get("process", ""), f"{corner.get('vdd', '')}", f"{corner.get('temp', '')}", passives[0]]
+
+
+def own_block(config, table, label):
+    """Table of a configuration that runs at corners of its own: a line for each corner, a column for each row."""
+    corners, entries = table["corners"], table["rows"]
+    parameters = list(dict.fromkeys(name for corner in corners for name in corner.get("params", {})))
+    header = ["Corner", "Process", "Supply (V)", "Temperature (C)", "Passives"]
+    header += [PARAMETERS.get(name, name) for name in parameters]
+    for entry in entries:
+        row = entry["row"]
+        header.append(f"{row.name} ({'stretch, ' * row.stretch}{limit_text(row)})")
+    lines = []
+    for corner in corners:
+        line = [corner["name"], *conditions_text(corner)]
+        line += [f"{corner.get('params', {}).get(name, '')}" for name in parameters]
+        line += [corner_text(entry, corner["name"]) for entry in entries]
+        lines.append(line)
+
+    misses = []
+    for entry in entries:
+        row = entry["row"]
+        missed = [corner for corner, (value, _) in entry["cells"].items() if row.margin(value) < 0]
+        if missed or not entry["cells"]:
+            misses.append(f"{row.name} is {entry['status']}" + f" at {', '.join(missed)}" * bool(missed))
+    netlists = " and the ".join(sorted({entry["netlist"] for entry in entries}))
+    words = (f"Written by `make datasheet` from the {label}, configuration {config}, whose runs simulated the "
+             f"{netlists}. A figure is the row's worst value at that corner, and {NOT_JUDGED} marks a corner at which "
+             "the row is not judged.")
+    summary = f"Rows not met: {'; '.join(misses)}." if misses else "Every row is met wherever it is judged."
+    return f"{words}\n\n{markdown(header, lines)}\n\n{summary}"
+
+
 def marker(block, end):
     return f"<!-- make datasheet: {block} {'end' if end else 'start'} -->"
 
@@ -750,7 +809,11 @@ def documents_with_tables(tables, readme, datasheet):
         except OSError as error:
             raise InputError(f"cannot read {path}: {error.strerror}") from None
         text = between_markers(text, "results", results_block(tables, full), path)
-        texts[path] = between_markers(text, "model", model_block(tables), path)
+        text = between_markers(text, "model", model_block(tables), path)
+        if full:
+            for config, table in tables.get("own", {}).items():
+                text = between_markers(text, config, own_block(config, table, tables["label"]), path)
+        texts[path] = text
     return texts
 
 

@@ -20,7 +20,7 @@ Both mixing stages are square-law multipliers that are linear in the LO, so neit
 
 ## Results
 
-The results table below is written by `make datasheet` from one finished `.ci/run` of a clean clone (the whole `signoff run` of both configurations), which it names. mix2, the second-stage core, is drawn and simulated extracted in every bench, and the other blocks are schematics with estimated wire loads.
+The results table below is written by `make datasheet` from one finished `.ci/run` of a clean clone (the whole `signoff run` of every configuration), which it names. mix2, the second-stage core, is drawn and simulated extracted in every bench, and the other blocks are schematics with estimated wire loads.
 
 <!-- make datasheet: results start -->
 
@@ -64,6 +64,8 @@ Written by `make datasheet` from the CI run of 67f7497. A corner column gives th
 <!-- make datasheet: results end -->
 
 Over 30 fixed-seed mismatch samples at tt the worst image rejection is 32.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -35.9 dBc (sample 8, limit -25) (CI run of 67f7497). `make mismatch300` was last run on revision 3, whose worst of 300 samples was 33.6 dBc (sample 161) and -29.6 dBc (sample 156), and has not been run on revision 4. The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 215.3 um). The sideband meets its limit at tt, ss_cold and ff_cold and misses it at ss_hot after four recorded attempts. It stands in `signoff/pending` with its figures, and the design notes give the attempts and the reasons. The five block rows (lobuf_hd3 to bias_bb_current) and the IF row at the upper gates are the project's own. The smallest saturation margin of any mix2 device over the sampled period is 11.6 mV at tt, 25.5 mV at ss_hot, -27.5 mV at ss_cold and -134.5 mV at ff_cold (CI run of 67f7497, tx, extracted core). It has no row. At ss_cold an upper device leaves saturation at the IF crest, and at ff_cold a cascode at the rf trough, while image rejection, CIM3 and the 1.2 GHz output hold their rows there. This is listed in `signoff/pending` as mix2-headroom. The four planted faults are caught in the CI run of 67f7497: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 35.2 to 37.1 dB at every corner.
+
+The baseband pins' common mode may sit from 0.70 to 0.80 V. The configuration `bb_common_mode.toml` runs both ends at the four corners and at ff, 85 C and 1.08 V with bcs passives, with every block on its schematic, and above 0.80 V CIM3 fails at fast, hot, low supply (datasheet, section Baseband common-mode range).
 
 The sideband row has four recorded attempts (dBm, limit -12 at every corner). Each has its record in `signoff/attempts/`, so the row may stand unmet at a release with its best figure:
 
@@ -140,7 +142,7 @@ The test command is
 make test
 ```
 
-which runs the measurement code's tests, draws mix2 (`make layout`), and then runs `signoff run` on each configuration in `signoff/`: `modulator.toml` (kind models, every row of the specification and one row for each block bench) and `mix2.toml` (kind analog, the drawn core's DRC, LVS, extraction and its own row). `.ci/run` installs what these use (pinned Python packages in `build/venv`, and make, patch, ngspice, KLayout and Icarus Verilog from Debian where they are missing) and then runs `make test`.
+which runs the measurement code's tests, draws mix2 (`make layout`), and then runs `signoff run` on each configuration in `signoff/`: `modulator.toml` (kind models, every row of the specification and one row for each block bench), `mix2.toml` (kind analog, the drawn core's DRC, LVS, extraction and its own row), and `bb_common_mode.toml` (kind models, every block on its schematic, the rows that the baseband common mode moves at both ends of its range). `.ci/run` installs what these use (pinned Python packages in `build/venv`, and make, patch, ngspice, KLayout and Icarus Verilog from Debian where they are missing) and then runs `make test`.
 
 | Target | What it runs |
 |---|---|

@@ -12,8 +12,8 @@ The modulator is built from sg13_lv MOS devices on a 1.2 V supply. Bias, start-u
 | vss | supply | ground | 0 V | |
 | lo_ip, lo_in | input | LO, I pair | none, AC coupled inside | 0.3 V peak differential at 1.2 GHz |
 | lo_qp, lo_qn | input | LO, Q pair, lagging I by 90 degrees | none, AC coupled inside | 0.3 V peak differential at 1.2 GHz |
-| bb_ip, bb_in | input | baseband, I pair | 0.80 V common mode, DC coupled | 200 mV peak differential |
-| bb_qp, bb_qn | input | baseband, Q pair, lagging I by 90 degrees | 0.80 V common mode, DC coupled | 200 mV peak differential |
+| bb_ip, bb_in | input | baseband, I pair | 0.80 V common mode (0.70 to 0.80 V), DC coupled | 200 mV peak differential |
+| bb_qp, bb_qn | input | baseband, Q pair, lagging I by 90 degrees | 0.80 V common mode (0.70 to 0.80 V), DC coupled | 200 mV peak differential |
 | out_p, out_n | output | RF to the PA input | set by the load, AC coupled inside | -11.6 dBm into 100 ohm at tt (118 mV peak differential) |
 
 With Q lagging I on both the LO and the baseband, the wanted line is the upper sideband. Swapping the two pins of either Q pair moves it to 2 fLO - fBB.
@@ -25,16 +25,17 @@ With Q lagging I on both the LO and the baseband, the wanted line is the upper s
 | Supply | 1.08 to 1.32 V, 1.2 V typical |
 | Temperature | -40 to 85 C |
 | LO | 1.2 GHz sinusoid, 0.15 V peak open circuit on each pin from 50 ohm, I and Q in quadrature |
-| Baseband | 0.80 V common mode, 0.1 V peak on each pin from 50 ohm, I and Q in quadrature, 18.75 MHz tone for every row |
+| Baseband | 0.1 V peak on each pin from 50 ohm, I and Q in quadrature, 18.75 MHz tone for every row |
+| Baseband common mode | 0.80 V for every row, 0.70 to 0.80 V allowed |
 | Load | 100 ohm differential, 50 ohm from each output to ground |
 
-The LO must stay near-sinusoidal. A limited quadrature LO carries a third harmonic of opposite rotation, which each stage puts on the image only about 10 dB down. The baseband common mode feeds bbgm's input pairs directly and must stay near 0.80 V.
+The LO must stay near-sinusoidal. A limited quadrature LO carries a third harmonic of opposite rotation, which each stage puts on the image only about 10 dB down. The baseband common mode feeds bbgm's input pairs directly. At both ends of the range the rows of the function, image, carrier, CIM3, 1.2 GHz output and common-mode loops are met at the four corners and at ff, 85 C and 1.08 V with bcs passives, and bbgm's HD3 at the four corners (section Baseband common-mode range). Above 0.80 V, CIM3 fails at fast, hot, low supply.
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The slow corners use wcs passives and the fast one bcs.
 
 ## Results
 
-Every figure in this section comes from one `.ci/run` of a clean clone of commit 67f7497 (the CI run), which ran `signoff run` on both configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
+Every figure in this section comes from one `.ci/run` of a clean clone of commit 67f7497 (the CI run), which ran `signoff run` on its three configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
 
 <!-- make datasheet: results start -->
 
@@ -80,6 +81,15 @@ Written by `make datasheet` from the CI run of 67f7497. A corner column gives th
 The startup column gives the worse of the two ramps, which is the 10 ns ramp at every corner, because the 100 us ramp settled with the supply. The sideband row is met at tt, ss_cold and ff_cold and missed at ss_hot, and the drawn core's own sideband row, which drives the core at the modulator's ss_hot levels, is missed at every corner. Both stand in `signoff/pending` with four recorded attempts each in `signoff/attempts/`, and the design notes give the reasons (section Sideband attempts). The rows if_gate_level, lobuf_hd3, bbgm_hd3, mix1_if_level, bias_lo_current and bias_bb_current are the project's own, one on each block bench, and the design notes give their limits (section Block benches).
 
 The smallest saturation margin of any mix2 device over the sampled period is 11.6 mV at tt, 25.5 mV at ss_hot, -27.5 mV at ss_cold and -134.5 mV at ff_cold (CI run, tx, extracted core). It has no row. At ss_cold an upper device leaves saturation at the IF crest and at ff_cold a cascode at the rf trough. The signals of a single sideband have a constant envelope, so the I and Q paths compress alike, and image rejection, CIM3 and the 1.2 GHz output hold their rows at both corners. The item is listed in `signoff/pending` as mix2-headroom. The worst common-mode loop is bbgm's at ff_cold with the baseband pins at their crest, 1.6 degrees above its limit.
+
+### Baseband common-mode range
+
+The configuration bb_common_mode runs tx, bbgm and the loop-gain bench with every block on its schematic and the baseband pins at each end of the range, at the four corners and at ff, 85 C and 1.08 V with bcs passives (the ff corner's passives). It holds the specification's limits for the function, image, carrier, CIM3 and the 1.2 GHz output, and the project's own limits for bbgm's HD3 and the common-mode loops. bbgm's HD3 is not judged at ff, 85 C and 1.08 V, where it misses at 0.80 V already (open item crossing-bbgm).
+
+<!-- make datasheet: bb_common_mode start -->
+<!-- make datasheet: bb_common_mode end -->
+
+The top of the range is set by CIM3 at fast, hot, low supply. vcm1 follows the quads' threshold down to about 0.70 V there, so bbgm's input devices leave saturation at the input crest, and their third harmonic lands on 2 fLO - 3 fBB. At 0.85 V CIM3 is -35.9 dBc, which the stretch row cim3_above_range prints in every CI run. Below the range bbgm's tail sinks leave saturation at the input trough at ff_cold, and at 0.60 V CIM3 reaches -39.6 dBc there (`signoff sim signoff/bb_common_mode.toml tx --corner ff_cold_cm070 --at vbb=0.60`). The sideband is 0.06 to 0.19 dB higher at 0.70 V than at 0.80 V at these five corners (tx on the schematic, same run).
 
 ### Model against the transistors
 

@@ -238,6 +238,13 @@ The block benches ran once at four crossings outside CI (make crossings), on rev
 - **The quads come close to cut-off there.** With 1.5 times the LO the smallest quad current over its mean is 0.044 and 0.032 at the two fast and hot crossings (mix1 bench), against 0.065 at tt (make lo-sweeps on revision 4). CIM3 and the IF image hold -44.3 and -69.2 dBc or better there.
 - **mix2's tails keep about 1 mV of margin there.** With 1.15 times the LO at the tails, the block's smallest saturation margin is 1.7 and 0.8 mV at those crossings, at the drive that the modulator gives at ss_hot (mix2_block). The upper devices keep 14.3 mV at slow_cold and 1.7 mV at slow_bcs at that drive, and the larger IF that the modulator delivers when cold takes them out of saturation at the crest, as at ss_cold. No row reads the margin, and it is part of the open item mix2-headroom.
 
+## Baseband common mode
+
+- **CIM3 missed with the baseband 50 mV above 0.80 V.** Every bench drove the baseband pins at exactly 0.80 V, and tx had never run at fast, hot, low supply. At ff, 85 C, 1.08 V and bcs passives CIM3 reads -43.3, -40.6 and -35.9 dBc at 0.75, 0.80 and 0.85 V (bb_common_mode, tx at ff_hot_low_cm080 with `--at vbb=0.75`, ff_hot_low_cm080 and ff_hot_low_cm085), while at tt 50 mV either way moves it by under 0.1 dB (tx at tt_cm080 with `--at vbb=0.75,0.85`). vcm1 follows the quads' threshold down to about 0.70 V there, so bbgm's input devices leave saturation at the input crest, and bbgm's third harmonic (-42.5 dBc at 0.80 V and -34.5 dBc at 0.85 V, bbgm at ff_hot_low_cm080 and ff_hot_low_cm085) lands on 2 fLO - 3 fBB.
+- **bbgm's window is about 0.1 V wide.** The input devices need their drain above the input crest less a threshold, and the tail sinks need their 200 ohm drop and their own saturation below the trough. The input devices' Vgs moves both edges together, so only their saturation voltage, the tails' needs and the output swing set the width. The lower edge sits at ff_cold, where 1.32 V gives bbgm its largest current. There the tails leave saturation at the trough at 0.70 V (-13 mV, bbgm at ff_cold_cm070), and CIM3 reaches -39.6 dBc at 0.60 V (tx at ff_cold_cm070 with `--at vbb=0.60`).
+- **A narrower input pair moved the window without widening it.** Input devices of half the width (60 um) raised their Vgs by about 50 mV at fast and hot. CIM3 at 0.85 V came to -39.6 dBc, still a miss, while the sideband fell by 0.3 to 0.5 dB and the tails lost about 50 mV at the trough (tx and bbgm on scratch copies of the schematics, at the four corners and fast, hot, low supply). We kept the circuit.
+- **The range is stated instead.** The datasheet gives 0.70 to 0.80 V, and the configuration bb_common_mode holds tx's function, image, carrier, CIM3 and 1.2 GHz output rows and the loops' phase margin at both ends, at the four corners and at fast, hot, low supply with bcs passives, and bbgm's HD3 at the four corners. Its stretch row cim3_above_range keeps the failing case at 0.85 V in every CI run.
+
 ## Mismatch
 
 The 30-sample run of CI gives a worst image rejection of 32.9 dBc (sample 3) and a worst carrier of -35.9 dBc (sample 8) with revision 4 (CI run of 67f7497), against 25 dBc and -25 dBc, and against the 31 dBc that revision 4 keeps. The stretch row of 35 dBc misses by 2.1 dB, because revision 4 spent 1.2 dB of the nominal image at tt on sideband. Revision 3 gave 33.9 dBc (sample 3) and -34.7 dBc (sample 30), and revision 2 34.6 dBc (sample 10) and -31.2 dBc (sample 30).
