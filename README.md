@@ -24,7 +24,7 @@ The results table below is written by `make datasheet` from one finished `.ci/ru
 
 <!-- make datasheet: results start -->
 
-Written by `make datasheet` from the CI run of 67f7497. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
+Written by `make datasheet` from the CI run of 0a5eded. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -63,7 +63,7 @@ Written by `make datasheet` from the CI run of 67f7497. A corner column gives th
 
 <!-- make datasheet: results end -->
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 32.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -35.9 dBc (sample 8, limit -25) (CI run of 67f7497). `make mismatch300` was last run on revision 3, whose worst of 300 samples was 33.6 dBc (sample 161) and -29.6 dBc (sample 156), and has not been run on revision 4. The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 215.3 um). The sideband meets its limit at tt, ss_cold and ff_cold and misses it at ss_hot after four recorded attempts. It stands in `signoff/pending` with its figures, and the design notes give the attempts and the reasons. The five block rows (lobuf_hd3 to bias_bb_current) and the IF row at the upper gates are the project's own. The smallest saturation margin of any mix2 device over the sampled period is 11.6 mV at tt, 25.5 mV at ss_hot, -27.5 mV at ss_cold and -134.5 mV at ff_cold (CI run of 67f7497, tx, extracted core). It has no row. At ss_cold an upper device leaves saturation at the IF crest, and at ff_cold a cascode at the rf trough, while image rejection, CIM3 and the 1.2 GHz output hold their rows there. This is listed in `signoff/pending` as mix2-headroom. The four planted faults are caught in the CI run of 67f7497: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 35.2 to 37.1 dB at every corner.
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 32.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -35.9 dBc (sample 8, limit -25) (CI run of 0a5eded). `make mismatch300` was last run on revision 3, whose worst of 300 samples was 33.6 dBc (sample 161) and -29.6 dBc (sample 156), and has not been run on revision 4. The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 215.3 um). The sideband meets its limit at tt, ss_cold and ff_cold and misses it at ss_hot after four recorded attempts. It stands in `signoff/pending` with its figures, and the design notes give the attempts and the reasons. The five block rows (lobuf_hd3 to bias_bb_current) and the IF row at the upper gates are the project's own. The smallest saturation margin of any mix2 device over the sampled period is 11.6 mV at tt, 25.5 mV at ss_hot, -27.5 mV at ss_cold and -134.5 mV at ff_cold (CI run of 0a5eded, tx, extracted core). It has no row. At ss_cold an upper device leaves saturation at the IF crest, and at ff_cold a cascode at the rf trough, while image rejection, CIM3 and the 1.2 GHz output hold their rows there. This is listed in `signoff/pending` as mix2-headroom. The four planted faults are caught in the CI run of 0a5eded: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 35.2 to 37.1 dB at every corner.
 
 The baseband pins' common mode may sit from 0.70 to 0.80 V. The configuration `bb_common_mode.toml` runs both ends at the four corners and at ff, 85 C and 1.08 V with bcs passives, with every block on its schematic, and above 0.80 V CIM3 fails at fast, hot, low supply (datasheet, section Baseband common-mode range).
 
@@ -84,7 +84,7 @@ The real-number model (see the model note in `doc/`) is fitted at each corner fr
 
 <!-- make datasheet: model start -->
 
-Written by `make datasheet` from the model bench of the CI run of 67f7497.
+Written by `make datasheet` from the model bench of the CI run of 0a5eded.
 
 | Figure | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -168,7 +168,7 @@ The project needs:
 - OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) with OpenROAD and Yosys on PATH, for the generator's flow,
 - Python 3 with the packages in `requirements.txt`.
 
-A tx run took 72 s on one thread at tt (`make sim` on a fresh clone of 2fbc4ab), and about 2.5 CPU minutes on the machine of the earlier CI runs. The whole `.ci/run` of 67f7497, from a clean clone with an empty HOME and nothing else running, took 15.6 minutes on 8 cores (935 s). The modulator configuration spent 12.3 minutes on its benches and 2.8 minutes on its three planted faults, while the drawn core's configuration ran beside it. The CI run of 2fbc4ab took 13.4 minutes, before the lobuf bench took the extracted mix2 as its load. The same script on ffe8201, on the slower machine, took 28.4 minutes. signoff starts the benches in the order of the rows of the locked limits, so the 34 tx runs come first and the flow last, and the planted model fault reruns the model bench at every corner, two at a time. The model bench runs its block fits and both model runs beside its own tx run. The step changes of tx, mix2_block and the start-up bench are in the design notes (section Bench run time).
+A tx run at tt takes 2.1 minutes on one thread with nothing else running (`signoff sim signoff/modulator.toml tx --corner tt` in a clean clone of 0a5eded). The whole `.ci/run` of 0a5eded, from a clean clone with an empty HOME and nothing else running, took 37.1 minutes on 8 cores (2226 s). The modulator configuration spent 30.3 minutes on its benches and 5.2 minutes on its three planted faults, while the drawn core's configuration and the common-mode configuration (8.9 minutes on its benches, about 9% of the run's CPU time) ran beside it. With every core busy a tx run took about 8 minutes there. The CI run of 67f7497, which had no common-mode configuration, took 15.6 minutes (935 s) on the machine of that run, and we have not run it on this one. signoff starts the benches in the order of the rows of the locked limits, so the 34 tx runs come first and the flow last, and the planted model fault reruns the model bench at every corner, two at a time. The model bench runs its block fits and both model runs beside its own tx run. The step changes of tx, mix2_block and the start-up bench are in the design notes (section Bench run time).
 
 ## Layout of the repository
 

@@ -35,46 +35,46 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C)
 
 ## Results
 
-Every figure in this section comes from one `.ci/run` of a clean clone of commit 67f7497 (the CI run), which ran `signoff run` on its three configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
+Every figure in this section comes from one `.ci/run` of a clean clone of commit 0a5eded (the CI run), which ran `signoff run` on its three configurations. In every transistor bench of the modulator configuration mix2 is simulated from its Magic extraction and the other blocks are schematics with estimated wire loads, which the Netlist column calls extracted core. signoff's own table labels these rows as met or missed on the schematic, because the configuration is of kind models, and its notes and the cell list of every run show mix2 extracted. The model rows come from the model bench, the logic rows from the generator's Icarus benches and the flow rows from its routed layout. The tables are written by `make datasheet` (tools/datasheet.py) from that run, and the README carries the same rows and figures.
 
 <!-- make datasheet: results start -->
 
-Written by `make datasheet` from the CI run of 67f7497. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
+Written by `make datasheet` from the CI run of 0a5eded. A corner column gives the row's worst value there, with the sample for a mismatch row, and n/a marks a corner at which the row is not judged.
 
 | Row | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Netlist | Run | Status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_tt | wanted line over the strongest other line, 2.3 to 2.5 GHz, typical | >= 20 dB | 35.8 | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
-| function | wanted line over the strongest other line, 2.3 to 2.5 GHz | >= 20 dB | 35.8 | 34.7 | 33.5 | 31.7 | extracted core | CI run of 67f7497, tx | met |
-| sideband | wanted sideband into 100 ohm | >= -12 dBm | -11.6 | -17.5 | -9.73 | -7.94 | extracted core | CI run of 67f7497, tx | missed, pending |
-| irr_typ | image rejection at typical | >= 28 dBc | 35.8 | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
-| irr | image rejection | >= 25 dBc | 35.8 | 34.7 | 33.5 | 34.3 | extracted core | CI run of 67f7497, tx | met |
-| irr_mismatch | image rejection, worst of 30 mismatch samples | >= 25 dBc | 32.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
-| carrier_typ | carrier leakage at 2.4 GHz, typical | <= -30 dBc | -53.1 | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
-| carrier | carrier leakage at 2.4 GHz | <= -25 dBc | -53.1 | -48.6 | -54.7 | -55.6 | extracted core | CI run of 67f7497, tx | met |
-| carrier_mismatch | carrier leakage, worst of 30 mismatch samples | <= -25 dBc | -35.9 (sample 8) | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
-| cim3 | counter-intermodulation at 2 fLO - 3 fBB | <= -40 dBc | -43.7 | -44.5 | -43.0 | -43.5 | extracted core | CI run of 67f7497, tx | met |
-| lo_feedthrough | output at 1.2 GHz | <= -47 dBm | -83.8 | -82.8 | -81.7 | -84.2 | extracted core | CI run of 67f7497, tx | met |
-| supply_current | supply current, from the transient | <= 30 mA | 28.6 | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | met |
-| model_agreement | model's wanted sideband against the transistors at the same corner | <= 1 dB | 0.01 | 0.05 | 0.03 | 0.07 | model | CI run of 67f7497, model | met |
-| irr_mismatch_stretch | image rejection under mismatch, stretch | >= 35 dBc | 32.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of 67f7497, tx | stretch, missed |
-| cim3_stretch | counter-intermodulation, stretch | <= -50 dBc | -43.7 | -44.5 | -43.0 | -43.5 | extracted core | CI run of 67f7497, tx | stretch, missed |
-| startup | bias within 2% of its final current, from the supply reaching its final value; a final current outside half to twice the design current fails | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run of 67f7497, startup | met |
-| cmfb_stability | phase margin of each common-mode loop | >= 60 deg | 68.9 | 73.2 | 66.6 | 61.5 | extracted core | CI run of 67f7497, cmfb | met |
-| gfsk_550k | GFSK record, power at 550 kHz offset | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | CI run of 67f7497, model | stretch, met |
-| gfsk_2ch | GFSK record, power two channels off | <= -20 dBm | -80.1 | -86.1 | -78.2 | -76.4 | model | CI run of 67f7497, model | stretch, met |
-| gfsk_3ch | GFSK record, power three or more channels off | <= -40 dBm | -83.7 | -89.6 | -81.7 | -80.0 | model | CI run of 67f7497, model | stretch, met |
-| logic_bench | GFSK generator self-checking bench, failures | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 67f7497, logic | met |
-| logic_reset | GFSK generator outputs unknown after reset | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 67f7497, logic | met |
-| flow_setup | worst setup slack, slow and fast corners | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | CI run of 67f7497, flow | met |
-| flow_hold | worst hold slack, slow and fast corners | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | CI run of 67f7497, flow | met |
-| flow_violations | routed GFSK generator, violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | CI run of 67f7497, flow | met |
-| if_gate_level | IF at one mix2 upper gate (bin 65), the planned 0.5 C' of differential drive | >= 50 mV | 80.2 | 50.9 | 85.2 | 107.8 | extracted core | CI run of 67f7497, tx | met |
-| lobuf_hd3 | third harmonic of opposite rotation at the LO nodes, which lands on the image in both stages | <= -46 dBc | -55.6 | -55.8 | -53.3 | -55.2 | extracted core | CI run of 67f7497, lobuf | met |
-| bbgm_hd3 | third harmonic at bbgm's outputs, which reaches the CIM3 line at its own level beside mix1's own -44 dBc | <= -50 dBc | -64.6 | -58.7 | -61.3 | -67.1 | schematic | CI run of 67f7497, bbgm | met |
-| mix1_if_level | IF at a mix1 output node, at least the level that drives the drawn core's own row | >= 60 mV | 92.8 | 68.8 | 103.7 | 113.7 | extracted core | CI run of 67f7497, mix1 | met |
-| bias_lo_current | lobuf's bias current over its design value, within 20% because lobuf's third harmonic follows it | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | CI run of 67f7497, bias | met |
-| bias_bb_current | bbgm's bias current over its design value, within 20% because bbgm's third harmonic follows it | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | CI run of 67f7497, bias | met |
-| mix2:sideband | wanted sideband into 100 ohm from the extracted mix2 with its coupling and tank, driven through the source impedances of mix1 and lobuf at the IF and LO levels that the modulator delivers at ss_hot | >= -12 dBm | -16.0 | -17.5 | -14.2 | -15.1 | mix2 extracted | CI run of 67f7497, mix2_block | missed, pending |
+| function_tt | wanted line over the strongest other line, 2.3 to 2.5 GHz, typical | >= 20 dB | 35.8 | n/a | n/a | n/a | extracted core | CI run of 0a5eded, tx | met |
+| function | wanted line over the strongest other line, 2.3 to 2.5 GHz | >= 20 dB | 35.8 | 34.7 | 33.5 | 31.7 | extracted core | CI run of 0a5eded, tx | met |
+| sideband | wanted sideband into 100 ohm | >= -12 dBm | -11.6 | -17.5 | -9.73 | -7.94 | extracted core | CI run of 0a5eded, tx | missed, pending |
+| irr_typ | image rejection at typical | >= 28 dBc | 35.8 | n/a | n/a | n/a | extracted core | CI run of 0a5eded, tx | met |
+| irr | image rejection | >= 25 dBc | 35.8 | 34.7 | 33.5 | 34.3 | extracted core | CI run of 0a5eded, tx | met |
+| irr_mismatch | image rejection, worst of 30 mismatch samples | >= 25 dBc | 32.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of 0a5eded, tx | met |
+| carrier_typ | carrier leakage at 2.4 GHz, typical | <= -30 dBc | -53.1 | n/a | n/a | n/a | extracted core | CI run of 0a5eded, tx | met |
+| carrier | carrier leakage at 2.4 GHz | <= -25 dBc | -53.1 | -48.6 | -54.7 | -55.6 | extracted core | CI run of 0a5eded, tx | met |
+| carrier_mismatch | carrier leakage, worst of 30 mismatch samples | <= -25 dBc | -35.9 (sample 8) | n/a | n/a | n/a | extracted core | CI run of 0a5eded, tx | met |
+| cim3 | counter-intermodulation at 2 fLO - 3 fBB | <= -40 dBc | -43.7 | -44.5 | -43.0 | -43.5 | extracted core | CI run of 0a5eded, tx | met |
+| lo_feedthrough | output at 1.2 GHz | <= -47 dBm | -83.8 | -82.8 | -81.7 | -84.2 | extracted core | CI run of 0a5eded, tx | met |
+| supply_current | supply current, from the transient | <= 30 mA | 28.6 | n/a | n/a | n/a | extracted core | CI run of 0a5eded, tx | met |
+| model_agreement | model's wanted sideband against the transistors at the same corner | <= 1 dB | 0.01 | 0.05 | 0.03 | 0.07 | model | CI run of 0a5eded, model | met |
+| irr_mismatch_stretch | image rejection under mismatch, stretch | >= 35 dBc | 32.9 (sample 3) | n/a | n/a | n/a | extracted core | CI run of 0a5eded, tx | stretch, missed |
+| cim3_stretch | counter-intermodulation, stretch | <= -50 dBc | -43.7 | -44.5 | -43.0 | -43.5 | extracted core | CI run of 0a5eded, tx | stretch, missed |
+| startup | bias within 2% of its final current, from the supply reaching its final value; a final current outside half to twice the design current fails | <= 5 us | 0.13 | 0.19 | 0.40 | 0.08 | extracted core | CI run of 0a5eded, startup | met |
+| cmfb_stability | phase margin of each common-mode loop | >= 60 deg | 68.9 | 73.2 | 66.6 | 61.5 | extracted core | CI run of 0a5eded, cmfb | met |
+| gfsk_550k | GFSK record, power at 550 kHz offset | <= -20 dBc | -23.6 | -23.6 | -23.6 | -23.6 | model | CI run of 0a5eded, model | stretch, met |
+| gfsk_2ch | GFSK record, power two channels off | <= -20 dBm | -80.1 | -86.1 | -78.2 | -76.4 | model | CI run of 0a5eded, model | stretch, met |
+| gfsk_3ch | GFSK record, power three or more channels off | <= -40 dBm | -83.7 | -89.6 | -81.7 | -80.0 | model | CI run of 0a5eded, model | stretch, met |
+| logic_bench | GFSK generator self-checking bench, failures | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 0a5eded, logic | met |
+| logic_reset | GFSK generator outputs unknown after reset | <= 0 | 0 | n/a | n/a | n/a | RTL | CI run of 0a5eded, logic | met |
+| flow_setup | worst setup slack, slow and fast corners | >= 0 ns | 47.6 | n/a | n/a | n/a | routed generator | CI run of 0a5eded, flow | met |
+| flow_hold | worst hold slack, slow and fast corners | >= 0 ns | 0.08 | n/a | n/a | n/a | routed generator | CI run of 0a5eded, flow | met |
+| flow_violations | routed GFSK generator, violations | <= 0 | 0 | n/a | n/a | n/a | routed generator | CI run of 0a5eded, flow | met |
+| if_gate_level | IF at one mix2 upper gate (bin 65), the planned 0.5 C' of differential drive | >= 50 mV | 80.2 | 50.9 | 85.2 | 107.8 | extracted core | CI run of 0a5eded, tx | met |
+| lobuf_hd3 | third harmonic of opposite rotation at the LO nodes, which lands on the image in both stages | <= -46 dBc | -55.6 | -55.8 | -53.3 | -55.2 | extracted core | CI run of 0a5eded, lobuf | met |
+| bbgm_hd3 | third harmonic at bbgm's outputs, which reaches the CIM3 line at its own level beside mix1's own -44 dBc | <= -50 dBc | -64.6 | -58.7 | -61.3 | -67.1 | schematic | CI run of 0a5eded, bbgm | met |
+| mix1_if_level | IF at a mix1 output node, at least the level that drives the drawn core's own row | >= 60 mV | 92.8 | 68.8 | 103.7 | 113.7 | extracted core | CI run of 0a5eded, mix1 | met |
+| bias_lo_current | lobuf's bias current over its design value, within 20% because lobuf's third harmonic follows it | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | CI run of 0a5eded, bias | met |
+| bias_bb_current | bbgm's bias current over its design value, within 20% because bbgm's third harmonic follows it | >= 0.8 and <= 1.2 | 1.01 | 0.93 | 0.93 | 1.08 | schematic | CI run of 0a5eded, bias | met |
+| mix2:sideband | wanted sideband into 100 ohm from the extracted mix2 with its coupling and tank, driven through the source impedances of mix1 and lobuf at the IF and LO levels that the modulator delivers at ss_hot | >= -12 dBm | -16.0 | -17.5 | -14.2 | -15.1 | mix2 extracted | CI run of 0a5eded, mix2_block | missed, pending |
 
 <!-- make datasheet: results end -->
 
@@ -87,6 +87,25 @@ The smallest saturation margin of any mix2 device over the sampled period is 11.
 The configuration bb_common_mode runs tx, bbgm and the loop-gain bench with every block on its schematic and the baseband pins at each end of the range, at the four corners and at ff, 85 C and 1.08 V with bcs passives (the ff corner's passives). It holds the specification's limits for the function, image, carrier, CIM3 and the 1.2 GHz output, and the project's own limits for bbgm's HD3 and the common-mode loops. bbgm's HD3 is not judged at ff, 85 C and 1.08 V, where it misses at 0.80 V already (open item crossing-bbgm).
 
 <!-- make datasheet: bb_common_mode start -->
+
+Written by `make datasheet` from the CI run of 0a5eded, configuration bb_common_mode, whose runs simulated the schematic. A figure is the row's worst value at that corner, and n/a marks a corner at which the row is not judged.
+
+| Corner | Process | Supply (V) | Temperature (C) | Passives | Baseband common mode (V) | function (>= 20 dB) | irr (>= 25 dBc) | carrier (<= -25 dBc) | cim3 (<= -40 dBc) | lo_feedthrough (<= -47 dBm) | cmfb_stability (>= 60 deg) | bbgm_hd3 (<= -50 dBc) | cim3_above_range (stretch, <= -40 dBc) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt_cm070 | tt | 1.2 | 27 | typical | 0.7 | 36.5 | 36.5 | -73.0 | -44.2 | -121.0 | 69.1 | -74.0 | n/a |
+| ss_hot_cm070 | ss | 1.08 | 85 | wcs | 0.7 | 36.6 | 36.6 | -76.9 | -44.9 | -126.1 | 73.2 | -59.9 | n/a |
+| ss_cold_cm070 | ss | 1.08 | -40 | wcs | 0.7 | 33.5 | 33.5 | -97.4 | -43.5 | -129.4 | 66.8 | -61.6 | n/a |
+| ff_cold_cm070 | ff | 1.32 | -40 | bcs | 0.7 | 27.9 | 31.0 | -85.3 | -45.8 | -105.2 | 61.7 | -52.9 | n/a |
+| ff_hot_low_cm070 | ff | 1.08 | 85 | bcs | 0.7 | 36.9 | 36.9 | -72.1 | -43.8 | -122.4 | 74.3 | n/a | n/a |
+| tt_cm080 | tt | 1.2 | 27 | typical | 0.8 | 36.7 | 36.7 | -76.9 | -44.0 | -109.2 | 68.9 | -64.6 | n/a |
+| ss_hot_cm080 | ss | 1.08 | 85 | wcs | 0.8 | 36.6 | 36.6 | -76.9 | -45.0 | -126.1 | 73.2 | -58.7 | n/a |
+| ss_cold_cm080 | ss | 1.08 | -40 | wcs | 0.8 | 33.5 | 33.5 | -97.0 | -43.6 | -129.3 | 66.6 | -61.3 | n/a |
+| ff_cold_cm080 | ff | 1.32 | -40 | bcs | 0.8 | 28.3 | 31.3 | -86.3 | -43.9 | -108.3 | 61.5 | -67.1 | n/a |
+| ff_hot_low_cm080 | ff | 1.08 | 85 | bcs | 0.8 | 36.9 | 36.9 | -71.8 | -40.6 | -122.3 | 74.3 | n/a | n/a |
+| ff_hot_low_cm085 | ff | 1.08 | 85 | bcs | 0.85 | n/a | n/a | n/a | n/a | n/a | n/a | n/a | -35.9 |
+
+Rows not met: cim3_above_range is stretch, missed at ff_hot_low_cm085.
+
 <!-- make datasheet: bb_common_mode end -->
 
 The top of the range is set by CIM3 at fast, hot, low supply. vcm1 follows the quads' threshold down to about 0.70 V there, so bbgm's input devices leave saturation at the input crest, and their third harmonic lands on 2 fLO - 3 fBB. At 0.85 V CIM3 is -35.9 dBc, which the stretch row cim3_above_range prints in every CI run. Below the range bbgm's tail sinks leave saturation at the input trough at ff_cold, and at 0.60 V CIM3 reaches -39.6 dBc there (`signoff sim signoff/bb_common_mode.toml tx --corner ff_cold_cm070 --at vbb=0.60`). The sideband is 0.06 to 0.19 dB higher at 0.70 V than at 0.80 V at these five corners (tx on the schematic, same run).
@@ -97,7 +116,7 @@ The real-number model is fitted at each corner from three block runs and compare
 
 <!-- make datasheet: model start -->
 
-Written by `make datasheet` from the model bench of the CI run of 67f7497.
+Written by `make datasheet` from the model bench of the CI run of 0a5eded.
 
 | Figure | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
