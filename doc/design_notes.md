@@ -1,6 +1,6 @@
 # Design notes
 
-Each note is a failure met while building the modulator, with its cause and what we did about it. Figures name the bench and corner that made them. Figures marked scratch come from decks that were run outside the repository while designing, and the committed benches do not reproduce them. Figures of this revision come from the whole `signoff run` of a clean clone (CI run) or from `signoff sim` of one committed bench, and the drawn mix2 is extracted in every bench of both configurations.
+Each note is a failure met while building the modulator, with its cause and what we did about it. Figures name the bench and corner that made them. Figures marked scratch come from decks that were run outside the repository while designing, and the committed benches do not reproduce them. Figures of this revision come from the whole `signoff run` of a clean clone (CI run) or from `signoff sim` of one committed bench, and the drawn mix2 is extracted in every bench of the modulator and mix2 configurations. The common-mode configuration runs every block on its schematic.
 
 ## Sideband attempts
 
