@@ -311,3 +311,9 @@ scratch copies and ran tx with the extracted core.
      - costs cim3 above 0.80 V
      - The datasheet states 0.70 to 0.80 V.
      - configuration ``bb_common_mode``, both ends; stretch row ``cim3_above_range``
+   * - 41
+     - The documents said the sideband misses only at ss_hot, called CIM3 at the fast, hot crossing unsimulated, and
+       traced the image to the LO buffer alone.
+     - misleads a user
+     - Corrected.
+     - rows ``sideband`` and ``irr``; ``make lo-sweeps``

@@ -16,7 +16,7 @@ A filterless double-quadrature upconversion modulator for a 2.4 GHz Bluetooth tr
 
 ## What sets it apart
 
-Both mixing stages are square-law multipliers that are linear in the LO, so neither makes an LO harmonic of its own. The sixteen devices of mix1's four quarter-square quads share one tail. For a quadrature LO and a constant-envelope baseband the sum of the squares of their gate signals is constant, so the tail stays still and velocity saturation lowers the gain without adding LO-cubed or baseband-cubed products. mix2 is a pair of square-root-domain cells whose LO drives the grounded-source tail pair, so sqrt(I1) - sqrt(I2) is exactly proportional to the LO. A common-gate cascode with its gate on vdd sits between each upper pair and the tank. The third harmonic of opposite rotation that a limited LO would put on the image can then only come from the LO buffer, which is a degenerated, unlimited pair.
+Both mixing stages are square-law multipliers that are linear in the LO. The sixteen devices of mix1's four quarter-square quads share one tail. For a quadrature LO and a constant-envelope baseband the sum of the squares of their gate signals is constant, so the tail stays still and velocity saturation lowers the gain without adding LO-cubed or baseband-cubed products. mix2 is a pair of square-root-domain cells whose LO drives the grounded-source tail pair, so sqrt(I1) - sqrt(I2) is exactly proportional to the LO. A common-gate cascode with its gate on vdd sits between each upper pair and the tank. Velocity saturation and the output conductance of the short tail devices still leave each stage a small cubic term in the LO, which sets most of the image with a clean LO, so the image rejection falls as the LO rises above its nominal level.
 
 ## Results
 
@@ -63,7 +63,7 @@ Written by `make datasheet` from the CI run of 0a5eded. A corner column gives th
 
 <!-- make datasheet: results end -->
 
-Over 30 fixed-seed mismatch samples at tt the worst image rejection is 32.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -35.9 dBc (sample 8, limit -25) (CI run of 0a5eded). `make mismatch300` was last run on revision 3, whose worst of 300 samples was 33.6 dBc (sample 161) and -29.6 dBc (sample 156), and has not been run on revision 4. The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 215.3 um). The sideband meets its limit at tt, ss_cold and ff_cold and misses it at ss_hot after four recorded attempts. It stands in `signoff/pending` with its figures, and the design notes give the attempts and the reasons. The five block rows (lobuf_hd3 to bias_bb_current) and the IF row at the upper gates are the project's own. The smallest saturation margin of any mix2 device over the sampled period is 11.6 mV at tt, 25.5 mV at ss_hot, -27.5 mV at ss_cold and -134.5 mV at ff_cold (CI run of 0a5eded, tx, extracted core). It has no row. At ss_cold an upper device leaves saturation at the IF crest, and at ff_cold a cascode at the rf trough, while image rejection, CIM3 and the 1.2 GHz output hold their rows there. This is listed in `signoff/pending` as mix2-headroom. The four planted faults are caught in the CI run of 0a5eded: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 35.2 to 37.1 dB at every corner.
+Over 30 fixed-seed mismatch samples at tt the worst image rejection is 32.9 dBc (sample 3, limit 25, stretch 35) and the worst carrier is -35.9 dBc (sample 8, limit -25) (CI run of 0a5eded). `make mismatch300` was last run on revision 3, whose worst of 300 samples was 33.6 dBc (sample 161) and -29.6 dBc (sample 156), and has not been run on revision 4. The drawn core passes the kit's DRC and LVS (mix2, 84.5 by 215.3 um). The sideband meets its limit at tt, ss_cold and ff_cold and misses it at 85 C with every process and at both supply ends, ss_hot being the corner that CI runs there. Four attempts are recorded. The row stands in `signoff/pending` with its figures, and the design notes give the attempts and the reasons. The five block rows (lobuf_hd3 to bias_bb_current) and the IF row at the upper gates are the project's own. The smallest saturation margin of any mix2 device over the sampled period is 11.6 mV at tt, 25.5 mV at ss_hot, -27.5 mV at ss_cold and -134.5 mV at ff_cold (CI run of 0a5eded, tx, extracted core). It has no row. At ss_cold an upper device leaves saturation at the IF crest, and at ff_cold a cascode at the rf trough, while image rejection, CIM3 and the 1.2 GHz output hold their rows there. This is listed in `signoff/pending` as mix2-headroom. The four planted faults are caught in the CI run of 0a5eded: the disabled start-up device fails startup (120 us at ss_cold), a Via2 that slipped out of its loop in layout/mix2.py fails LVS, a phase accumulator left out of the generator's reset fails logic_reset (14980 unknown output bits), and mix1's Q IF pair crossed where it enters mix2_in fails model_agreement by 35.2 to 37.1 dB at every corner.
 
 The baseband pins' common mode may sit from 0.70 to 0.80 V. The configuration `bb_common_mode.toml` runs both ends at the four corners and at ff, 85 C and 1.08 V with bcs passives, with every block on its schematic, and above 0.80 V CIM3 fails at fast, hot, low supply (datasheet, section Baseband common-mode range).
 

@@ -29,7 +29,7 @@ With Q lagging I on both the LO and the baseband, the wanted line is the upper s
 | Baseband common mode | 0.80 V for every row, 0.70 to 0.80 V allowed |
 | Load | 100 ohm differential, 50 ohm from each output to ground |
 
-The LO must stay near-sinusoidal. A limited quadrature LO carries a third harmonic of opposite rotation, which each stage puts on the image only about 10 dB down. The baseband common mode feeds bbgm's input pairs directly. At both ends of the range the rows of the function, image, carrier, CIM3, 1.2 GHz output and common-mode loops are met at the four corners and at ff, 85 C and 1.08 V with bcs passives, and bbgm's HD3 at the four corners (section Baseband common-mode range). Above 0.80 V, CIM3 fails at fast, hot, low supply.
+The LO must stay near-sinusoidal. A limited quadrature LO carries a third harmonic of opposite rotation, which each stage puts on the image only about 10 dB down. Every row is given at this LO level. A larger LO costs image rejection, and a smaller one costs sideband. The baseband common mode feeds bbgm's input pairs directly. At both ends of the range the rows of the function, image, carrier, CIM3, 1.2 GHz output and common-mode loops are met at the four corners and at ff, 85 C and 1.08 V with bcs passives, and bbgm's HD3 at the four corners (section Baseband common-mode range). Above 0.80 V, CIM3 fails at fast, hot, low supply.
 
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). The slow corners use wcs passives and the fast one bcs.
 
@@ -144,7 +144,7 @@ The spectrum is drawn by `make datasheet` (tools/datasheet.py) from the tx run a
 
 ![Sideband and image rejection over the corners](datasheet_corners.png)
 
-Drawn by `make datasheet` from the tx runs of the CI run at the four corners (values.csv), with mix2 extracted. The image holds 33.5 dBc or more at every corner. The sideband follows the mobility of both stages and meets its row at every corner but ss_hot.
+Drawn by `make datasheet` from the tx runs of the CI run at the four corners (values.csv), with mix2 extracted. The image holds 33.5 dBc or more at every corner. The sideband follows the mobility of both stages. It meets its row at tt, ss_cold and ff_cold and misses it at 85 C with every process and supply.
 
 ### Mismatch
 
