@@ -240,9 +240,9 @@ The block benches ran once at four crossings outside CI (make crossings), on rev
 
 ## Baseband common mode
 
-- **CIM3 missed with the baseband 50 mV above 0.80 V.** Every bench drove the baseband pins at exactly 0.80 V, and tx had never run at fast, hot, low supply. At ff, 85 C, 1.08 V and bcs passives CIM3 reads -43.3, -40.6 and -35.9 dBc at 0.75, 0.80 and 0.85 V (bb_common_mode, tx at ff_hot_low_cm080 with `--at vbb=0.75`, ff_hot_low_cm080 and ff_hot_low_cm085), while at tt 50 mV either way moves it by under 0.1 dB (tx at tt_cm080 with `--at vbb=0.75,0.85`). vcm1 follows the quads' threshold down to about 0.70 V there, so bbgm's input devices leave saturation at the input crest, and bbgm's third harmonic (-42.5 dBc at 0.80 V and -34.5 dBc at 0.85 V, bbgm at ff_hot_low_cm080 and ff_hot_low_cm085) lands on 2 fLO - 3 fBB.
-- **bbgm's window is about 0.1 V wide.** The input devices need their drain above the input crest less a threshold, and the tail sinks need their 200 ohm drop and their own saturation below the trough. The input devices' Vgs moves both edges together, so only their saturation voltage, the tails' needs and the output swing set the width. The lower edge sits at ff_cold, where 1.32 V gives bbgm its largest current. There the tails leave saturation at the trough at 0.70 V (-13 mV, bbgm at ff_cold_cm070), and CIM3 reaches -39.6 dBc at 0.60 V (tx at ff_cold_cm070 with `--at vbb=0.60`).
-- **A narrower input pair moved the window without widening it.** Input devices of half the width (60 um) raised their Vgs by about 50 mV at fast and hot. CIM3 at 0.85 V came to -39.6 dBc, still a miss, while the sideband fell by 0.3 to 0.5 dB and the tails lost about 50 mV at the trough (tx and bbgm on scratch copies of the schematics, at the four corners and fast, hot, low supply). We kept the circuit.
+- **CIM3 missed with the baseband 50 mV above 0.80 V.** Every bench drove the baseband pins at exactly 0.80 V, and tx had never run at fast, hot, low supply. At ff, 85 C, 1.08 V and bcs passives CIM3 reads -43.3, -40.6 and -35.9 dBc at 0.75, 0.80 and 0.85 V (schematic, tx of bb_common_mode at ff_hot_low_cm080 with `--at vbb=0.75`, and at ff_hot_low_cm080 and ff_hot_low_cm085 in the CI run of 506d193), while at tt 50 mV either way moves it by under 0.1 dB (schematic, tx at tt_cm080 with `--at vbb=0.75,0.85`). vcm1 follows the quads' threshold down to about 0.70 V there, so bbgm's input devices leave saturation at the input crest, and bbgm's third harmonic (-42.5 dBc at 0.80 V and -34.5 dBc at 0.85 V, schematic, `signoff sim` of bbgm at ff_hot_low_cm080 and ff_hot_low_cm085) lands on 2 fLO - 3 fBB.
+- **bbgm's window is about 0.1 V wide.** The input devices need their drain above the input crest less a threshold, and the tail sinks need their 200 ohm drop and their own saturation below the trough. The input devices' Vgs moves both edges together, so only their saturation voltage, the tails' needs and the output swing set the width. The lower edge sits at ff_cold, where 1.32 V gives bbgm its largest current. There the tails leave saturation at the trough at 0.70 V (-13 mV, schematic, bbgm at ff_cold_cm070 in the CI run of 506d193), and CIM3 reaches -39.6 dBc at 0.60 V (schematic, tx at ff_cold_cm070 with `--at vbb=0.60`).
+- **A narrower input pair moved the window without widening it.** Input devices of half the width (60 um) raised their Vgs by about 50 mV at fast and hot. CIM3 at 0.85 V came to -39.6 dBc, still a miss, while the sideband fell by 0.3 to 0.5 dB and the tails lost about 50 mV at the trough (scratch: tx and bbgm on copies of the schematics with the narrower pair, at the four corners and fast, hot, low supply). We kept the circuit.
 - **The range is stated instead.** The datasheet gives 0.70 to 0.80 V, and the configuration bb_common_mode holds tx's function, image, carrier, CIM3 and 1.2 GHz output rows and the loops' phase margin at both ends, at the four corners and at fast, hot, low supply with bcs passives, and bbgm's HD3 at the four corners. Its stretch row cim3_above_range keeps the failing case at 0.85 V in every CI run.
 
 ## Mismatch
